@@ -1,0 +1,64 @@
+BUILD := build
+DWA_BUILD := $(BUILD)/dwa
+
+VERILATOR ?= verilator
+IVERILOG ?= iverilog
+VVP ?= vvp
+NGSPICE ?= ngspice
+PYTHON ?= python3
+
+DWA_RTL := rtl/dwa.sv
+DWA_TB := tests/dwa/dwa_tb.sv
+DWA_RESET_TB := tests/dwa/dwa_reset_tb.sv
+
+# A failing tool prints its own log to stderr, so that stdout keeps only the figures.
+run_logged = $(1) > $(2) 2>&1 || { cat $(2) >&2; exit 1; }
+
+VIN_FS ?= 0.3
+
+.PHONY: build dwa_cosim dwa_tb dwa_lint test modulator clean
+
+build: dwa_cosim
+
+# LOGIC
+dwa_cosim: $(DWA_BUILD)/dwa.so
+
+# vlnggen names the library after a .v source and finds no name in a .sv one, so the
+# RTL is compiled from a copy. Verilator still parses it as SystemVerilog.
+$(DWA_BUILD)/dwa.so: $(DWA_RTL)
+	@rm -rf $(DWA_BUILD)/cosim
+	@mkdir -p $(DWA_BUILD)/cosim
+	@cp $(DWA_RTL) $(DWA_BUILD)/cosim/dwa.v
+	@cd $(DWA_BUILD)/cosim && $(call run_logged,$(NGSPICE) -- vlnggen -Wall dwa.v,vlnggen.log)
+	@test -f $(DWA_BUILD)/cosim/dwa.so || { cat $(DWA_BUILD)/cosim/vlnggen.log >&2; exit 1; }
+	@cp $(DWA_BUILD)/cosim/dwa.so $@
+
+dwa_lint: $(DWA_RTL)
+	@mkdir -p $(DWA_BUILD)
+	@$(call run_logged,$(VERILATOR) --lint-only -Wall $(DWA_RTL),$(DWA_BUILD)/lint.log)
+
+$(DWA_BUILD)/tb/Vdwa_tb: $(DWA_RTL) $(DWA_TB)
+	@rm -rf $(DWA_BUILD)/tb
+	@mkdir -p $(DWA_BUILD)/tb
+	@$(call run_logged,$(VERILATOR) --binary --timing --timescale 1ns/1ps -j 2 --top-module dwa_tb -Mdir $(DWA_BUILD)/tb $(DWA_RTL) $(DWA_TB),$(DWA_BUILD)/tb.log)
+
+$(DWA_BUILD)/reset_tb.vvp: $(DWA_RTL) $(DWA_RESET_TB)
+	@mkdir -p $(DWA_BUILD)
+	@$(call run_logged,$(IVERILOG) -g2012 -s dwa_reset_tb -o $@ $(DWA_RTL) $(DWA_RESET_TB),$(DWA_BUILD)/reset_tb.log)
+
+dwa_tb: dwa_lint $(DWA_BUILD)/tb/Vdwa_tb $(DWA_BUILD)/reset_tb.vvp
+	@$(call run_logged,$(DWA_BUILD)/tb/Vdwa_tb,$(DWA_BUILD)/tb_run.log)
+	@$(call run_logged,$(VVP) -n $(DWA_BUILD)/reset_tb.vvp,$(DWA_BUILD)/reset_tb_run.log)
+	@grep -h '^[a-z_]* = ' $(DWA_BUILD)/tb_run.log $(DWA_BUILD)/reset_tb_run.log
+
+# TESTS
+test: dwa_cosim
+	$(PYTHON) -m pytest -q tests
+
+# WHOLE MODULATOR
+# one DC input at the typical corner, about half an hour of CPU time
+modulator: dwa_cosim
+	signoff sim signoff/tailorsigma.toml modulator_dc --corner tt --at vin_fs=$(VIN_FS)
+
+clean:
+	rm -rf $(DWA_BUILD)

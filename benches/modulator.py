@@ -1,0 +1,262 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from sigma import cycles  # noqa: E402
+
+PERIOD = 1 / 3.072e6
+START = 20e-9                       # first p1 rise, after reset
+SETTLE_CYCLES = 32
+RECORD_CYCLES = 256
+LEVELS_ABOVE = ["int1.sp", "int2.sp", "quantizer.sp", "dwa_logic.sp", "tailorsigma.sp"]
+
+# PHASES
+# start and end of each phase in ns from p1 rise
+PHASES = {
+    "p1": (0.0, 150.0),
+    "p1d": (0.0, 153.0),
+    "pl": (130.0, 318.0),
+    "p2": (162.8, 313.0),
+    "p2d": (162.8, 316.0),
+}
+EDGE_NS = 1.0
+STEPS = ("5n", "4n")                # print step and largest time step, one for each attempt
+
+# SAMPLING
+# integrators and summing node are read late in p1, codes after the latch and logic,
+# selections in p2
+X_SAMPLE_NS = 125.0
+SUMMING_SAMPLE_NS = 128.0
+CODE_SAMPLE_NS = 200.0
+SELECTION_SAMPLE_NS = 250.0
+
+
+def corner():
+    try:
+        return {
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "vrefp": float(os.environ["SIGNOFF_VREFP"]),
+            "vrefn": float(os.environ["SIGNOFF_VREFN"]),
+            "vcm": float(os.environ["SIGNOFF_VCM"]),
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "dir": Path(os.environ["SIGNOFF_DIR"]),
+        }
+    except KeyError as missing:
+        sys.exit(f"modulator: {missing} is not set; run this bench through signoff")
+
+
+def clock_lines(vdd):
+    lines = []
+    for name, (start, end) in PHASES.items():
+        delay = START + start * 1e-9
+        width = (end - start - EDGE_NS) * 1e-9
+        lines.append(f"v{name} {name}_src 0 pulse(0 {vdd} {delay:.4e} {EDGE_NS}n {EDGE_NS}n "
+                     f"{width:.4e} {PERIOD:.6e})")
+        lines.append(f"r{name} {name}_src {name} 100")
+    return lines
+
+
+def deck(mode, env, vin_fs, cycles_total, ramp=None):
+    vdd, vcm = env["vdd"], env["vcm"]
+    vref = env["vrefp"] - env["vrefn"]
+    model = (ROOT / "circuits" / "dwa_model.sp").read_text().replace("$ROOT", str(ROOT))
+    stop = START + cycles_total * PERIOD + 10e-9
+    supply = f"pwl(0 0 {ramp} {vdd})" if ramp else f"{vdd}"
+
+    lines = [f"* tailorsigma whole modulator, {mode}",
+             f".include {env['header']}",
+             f".include {env['netlist']}"]
+    lines += [f".include {ROOT / 'circuits' / name}" for name in LEVELS_ABOVE]
+    lines += [model.strip(),
+              "* trtol back to its usual 7, which the XSPICE bridges would cut to 1 at seven times the time",
+              "* points; the other tolerances are ngspice's defaults or looser by ten",
+              ".options method=gear reltol=1e-3 xtrtol=7",
+              "* every switch is open at t = 0, so the floating plates need a shunt for the operating point;",
+              "* 0.1 fF on every node keeps ngspice from stopping on the latch nodes at the pl edges",
+              ".options rshunt=1e12 cshunt=1e-16",
+              "",
+              "* SUPPLY AND REFERENCES",
+              f"vdd vdd 0 {supply}"]
+    for name, value in (("vrefp", env["vrefp"]), ("vrefn", env["vrefn"]), ("vcm", vcm)):
+        lines += [f"v{name} {name}_src 0 {value}", f"r{name} {name}_src {name} 50",
+                  f"c{name} {name} 0 1n"]
+    lines += ["",
+              "* INPUT",
+              f"vinp inp_src 0 {vcm + vin_fs * vref / 2}",
+              "rinp inp_src inp 500",
+              f"vinn inn_src 0 {vcm - vin_fs * vref / 2}",
+              "rinn inn_src inn 500",
+              "",
+              "* CLOCKS AND CONTROL"]
+    lines += clock_lines(vdd)
+    lines += [f"vrst rst_src 0 pwl(0 0 {START / 2:.3e} 0 {START / 2 + 1e-9:.3e} {vdd})",
+              "rrst rst_src rst_n 100",
+              f"ven en_src 0 {vdd}",
+              "ren en_src dwa_en 100",
+              "",
+              "xdut inp inn vrefp vrefn vcm p1 p1d p2 p2d pl rst_n dwa_en code0 code1 code2 code3 "
+              "vdd 0 tailorsigma"]
+    return lines, stop
+
+
+def run_ngspice(env, lines, name):
+    """Run a deck and return its CPU time; a deck stopped by 'timestep too small' is run again
+    with the next largest time step, because that stop falls on a random comparator edge."""
+    workdir = env["dir"]
+    workdir.mkdir(parents=True, exist_ok=True)
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    (workdir / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset wr_singlescale\nset wr_vecnames\n"
+        + "".join(f"osdi {pdk / lib}\n" for lib in
+                  ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")))
+    cpu = 0.0
+    for attempt, step in enumerate(STEPS, start=1):
+        text = "\n".join(lines).replace("{STEP}", step) + "\n"
+        path = workdir / f"{name}.sp"
+        path.write_text(text)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        cpu += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        (workdir / f"{name}.log").write_text(result.stdout)
+        if "timestep too small" in result.stdout.lower() and attempt < len(STEPS):
+            print(f"modulator: timestep too small with a {step} step, running again",
+                  file=sys.stderr)
+            continue
+        break
+
+    output = result.stdout.lower()
+    fatal = [line for line in output.splitlines() if "error" in line and "errors" not in line]
+    # ngspice goes on without a d_cosim library it cannot open, with every logic output low
+    fatal += [line for line in output.splitlines() if "cannot open shared library" in line]
+    if result.returncode != 0 or fatal or "simulation interrupted" in output:
+        print(result.stdout[-4000:], file=sys.stderr)
+        sys.exit(f"modulator: ngspice failed on {path}")
+    print(f"attempts = {attempt}")
+    return cpu
+
+
+def conversion(env, vin_fs):
+    vdd = env["vdd"]
+    vref = env["vrefp"] - env["vrefn"]
+    total = SETTLE_CYCLES + RECORD_CYCLES + 1
+    # the supply ramps up in the first cycles, because the operating point of the whole circuit
+    # with every switch open does not always converge
+    lines, stop = deck("DC conversion", env, vin_fs, total, ramp=1e-6)
+    saved = ["v(xdut.x1p)", "v(xdut.x1n)", "v(xdut.x2p)", "v(xdut.x2n)", "v(xdut.yp)", "v(xdut.yn)",
+             "v(code0)", "v(code1)", "v(code2)", "v(code3)"]
+    saved += [f"v(xdut.sel{unit})" for unit in range(8)]
+    lines += [".save " + " ".join(saved),
+              ".control",
+              f"tran {{STEP}} {stop:.6e}",
+              "wrdata record.txt " + " ".join(saved),
+              ".endc",
+              ".end"]
+    cpu = run_ngspice(env, lines, "modulator_dc")
+
+    data = cycles.read_wrdata(env["dir"] / "record.txt")
+    time = data["time"]
+    starts = START + PERIOD * np.arange(total)
+
+    def at(node, offset_ns):
+        return cycles.sample(time, data[node], starts + offset_ns * 1e-9)
+
+    x1 = at("v(xdut.x1p)", X_SAMPLE_NS) - at("v(xdut.x1n)", X_SAMPLE_NS)
+    x2 = at("v(xdut.x2p)", X_SAMPLE_NS) - at("v(xdut.x2n)", X_SAMPLE_NS)
+    summing = at("v(xdut.yp)", SUMMING_SAMPLE_NS) - at("v(xdut.yn)", SUMMING_SAMPLE_NS)
+    code = sum(cycles.bits(at(f"v(code{bit})", CODE_SAMPLE_NS), vdd) << bit for bit in range(4))
+    selections = np.column_stack(
+        [cycles.bits(at(f"v(xdut.sel{unit})", SELECTION_SAMPLE_NS), vdd) for unit in range(8)])
+
+    # the input across the pins, after the 500 ohm sources
+    u = vin_fs * vref
+    result = cycles.figures(u, x1, x2, summing, code, selections, vref, vin_fs,
+                            SETTLE_CYCLES, RECORD_CYCLES)
+    result["cpu_s"] = cpu
+    return result
+
+
+def power(env):
+    # 0.3 of full scale keeps the DAC and the logic switching every cycle
+    first, count = 16, 16
+    lines, stop = deck("power", env, 0.3, first + count, ramp=1e-6)
+    begin = START + first * PERIOD
+    lines += [".save i(vdd)",
+              ".control",
+              f"tran {{STEP}} {stop:.6e}",
+              f"meas tran supply_current avg i(vdd) from={begin:.6e} to={begin + count * PERIOD:.6e}",
+              f"let analog_uw = -supply_current * {env['vdd']} * 1e6",
+              "echo \"analog_uw = $&analog_uw\"",
+              ".endc",
+              ".end"]
+    cpu = run_ngspice(env, lines, "power")
+    return {"analog_uw": read_figure(env["dir"] / "power.log", "analog_uw"), "cpu_s": cpu}
+
+
+def startup(env):
+    ramp, settle = 5e-6, 15e-6
+    count = int((ramp + settle) / PERIOD) + 1
+    lines, stop = deck("start-up", env, 0.0, count, ramp=ramp)
+    # a measure exactly at the last time point is out of its interval, so the deck runs past it
+    judged = ramp + settle
+    outputs = ["x1p", "x1n", "x2p", "x2n"]
+    lines += [".save @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] "
+              + " ".join(f"v(xdut.{node})" for node in outputs),
+              ".control",
+              f"tran {{STEP}} {stop:.6e}",
+              f"meas tran reference find @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] at={judged:.6e}",
+              "let cm1 = v(xdut.x1p) + v(xdut.x1n)",
+              "let cm2 = v(xdut.x2p) + v(xdut.x2n)",
+              f"meas tran cm_int1 find cm1 at={judged:.6e}",
+              f"meas tran cm_int2 find cm2 at={judged:.6e}",
+              ".endc",
+              ".end"]
+    cpu = run_ngspice(env, lines, "startup")
+    log = env["dir"] / "startup.log"
+    errors = [abs(read_figure(log, name) / 2 - env["vcm"]) for name in ("cm_int1", "cm_int2")]
+    return {"ibias_ua": 1e6 * read_figure(log, "reference"), "cm_error_mv": 1000 * max(errors),
+            "cpu_s": cpu}
+
+
+def read_figure(log, name):
+    for line in log.read_text().splitlines():
+        fields = line.split("=")
+        if len(fields) == 2 and fields[0].strip() == name:
+            try:
+                return float(fields[1])
+            except ValueError:
+                break
+    sys.exit(f"modulator: no {name} in {log}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("mode", choices=["dc", "power", "startup"])
+    args = parser.parse_args()
+    env = corner()
+    if args.mode == "dc":
+        try:
+            vin_fs = float(os.environ["SIGNOFF_VIN_FS"])
+        except KeyError:
+            sys.exit("modulator: SIGNOFF_VIN_FS is not set")
+        result = conversion(env, vin_fs)
+    elif args.mode == "power":
+        result = power(env)
+    else:
+        result = startup(env)
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,64 @@
+.subckt dac_unit inp inn vrefp vrefn topp topn sel p1d p1db p2d p2db vdd vss
+
+* GATE DRIVERS
+xmsn selb sel vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp selb sel vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmhn1 hib p2d mh vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmhn2 mh sel vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmhp1 hib p2d vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmhp2 hib sel vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmhin hi hib vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmhip hi hib vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmln1 lob p2d ml vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmln2 ml selb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmlp1 lob p2d vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmlp2 lob selb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmlin lo lob vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmlip lo lob vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* P SIDE
+xmipn inp p1d botp vss sg13_lv_nmos w=12u l=1u ng=3 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmipp inp p1db botp vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmrpn vrefp hi botp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmrpp vrefp hib botp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmrnn vrefn lo botp vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmrnp vrefn lob botp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcp topp botp cap_cmim w=15.8u l=15.8u
+
+* N SIDE
+xminn inn p1d botn vss sg13_lv_nmos w=12u l=1u ng=3 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xminp inn p1db botn vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmsnn vrefn hi botn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmsnp vrefn hib botn vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmspn vrefp lo botn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmspp vrefp lob botn vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcn topn botn cap_cmim w=15.8u l=15.8u
+
+* WIRE LOADS
+xcw1 botp vss cparasitic c=5f
+xcw2 botn vss cparasitic c=5f
+xcw3 hi vss cparasitic c=3f
+xcw4 hib vss cparasitic c=3f
+xcw5 lo vss cparasitic c=3f
+xcw6 lob vss cparasitic c=3f
+.ends dac_unit
+
+* DAC ARRAY
+.subckt dac inp inn vrefp vrefn topp topn sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 p1d p1db p2d p2db vdd vss
+xu0 inp inn vrefp vrefn topp topn sel0 p1d p1db p2d p2db vdd vss dac_unit
+xu1 inp inn vrefp vrefn topp topn sel1 p1d p1db p2d p2db vdd vss dac_unit
+xu2 inp inn vrefp vrefn topp topn sel2 p1d p1db p2d p2db vdd vss dac_unit
+xu3 inp inn vrefp vrefn topp topn sel3 p1d p1db p2d p2db vdd vss dac_unit
+xu4 inp inn vrefp vrefn topp topn sel4 p1d p1db p2d p2db vdd vss dac_unit
+xu5 inp inn vrefp vrefn topp topn sel5 p1d p1db p2d p2db vdd vss dac_unit
+xu6 inp inn vrefp vrefn topp topn sel6 p1d p1db p2d p2db vdd vss dac_unit
+xu7 inp inn vrefp vrefn topp topn sel7 p1d p1db p2d p2db vdd vss dac_unit
+
+* WIRE LOADS
+xcw1 topp vss cparasitic c=40f
+xcw2 topn vss cparasitic c=40f
+xcw3 inp vss cparasitic c=30f
+xcw4 inn vss cparasitic c=30f
+xcw5 vrefp vss cparasitic c=30f
+xcw6 vrefn vss cparasitic c=30f
+.ends dac

@@ -1,0 +1,1 @@
+.model dwa_cosim d_cosim(simulation="$ROOT/build/dwa/dwa.so")

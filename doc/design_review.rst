@@ -1,0 +1,137 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and
+the plan. Each case below was worked through with the plan's own numbers, and the plan was changed
+where the case held. A second round read the plan and the specification again and added D1 to D4.
+The last column says whether the covering bench or row runs in ``signoff run`` today. Open items
+are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 28 22 9
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Covered yet
+   * - R1
+     - 27 to 36 whole-modulator runs of about 15 CPU minutes each would take CI to 56 to 100 minutes
+     - blocker
+     - One command bench (``modulator_dc``) simulates each corner and input once and prints every
+       figure that the rows at that point read. Faults aim at block benches.
+     - CPU time of each ``modulator_dc`` run (``cpu_s``) and the CI wall time in the README
+     - yes
+   * - R2
+     - Summing nodes reset to VCMQ with every plate leave the PMOS preamp at the comparator input
+       without tail headroom at ss_cold, and the code sticks
+     - blocker
+     - Input plates reset to vcm, summing nodes to VCMQ, so the preamp sees VCMQ in both phases
+     - ``quantizer`` bench (``preamp_cm_p1_mv``), ``modulator_dc`` at ss_cold
+     - yes
+   * - R3
+     - DAC reference switches opening with the top-plate switch put their charge on Cf1, a DAC gain
+       error near 1.7%
+     - major
+     - Virtual-ground and VCM switches on p1 and p2, signal-side switches on p1d and p2d
+     - ``dac_gain`` bench (``dac_gain_error_pct``), ``dc_tracking`` at -0.5 and 0.5
+     - yes
+   * - R4
+     - The DC points of the specification sit on quantizer levels, where a flash with dead
+       integrators reads the right code
+     - major
+     - Both DC rows also hold 0.3 of full scale (mean code 5.2), and the bench prints x1 rms and
+       code changes
+     - ``dc_tracking_tt`` and ``dc_tracking`` at 0.3
+     - yes
+   * - R5
+     - Stability judged in the phase-2 network alone misses phase 1, where beta is near 0.9 and the
+       summer and int2 load the output
+     - major
+     - Phase margins are the worse of both phase networks with real loads
+     - ``int1_stability`` and ``int2_stability``
+     - yes
+   * - R6
+     - Settling budgeted at typical without slewing misses 0.1% at ss_cold with wcs capacitors
+     - major
+     - int1 sized at ss_cold with wcs capacitors for Gm and slew current
+     - ``int1_settling`` at every corner (``slew_ns``, ``tau_ns``)
+     - schematic yes, extracted no
+   * - R7
+     - The offset budget used the single-device figure for a pair and left out the NMOS mirrors
+     - major
+     - Per-device budget aimed at 1.25 mV with the mirror and load areas sized for it
+     - ``ota1_offset``, 40 samples
+     - yes
+   * - R8
+     - Comparator input capacitance lowers the summer gain g, and taps drawn for the nominal g sit
+       too far out
+     - major
+     - Summer capacitors doubled, PMOS preamp inputs, taps set from the measured g
+     - ``quantizer`` bench (``g``, ``trip1_mv`` to ``trip8_mv``)
+     - yes, without mismatch seeds
+   * - R9
+     - A rectangular window leaks shaped noise into the band and caps an ideal modulator near 77 dB
+     - major
+     - Mean removed, Hann window, tone bins 64 to 66 excluded from noise
+     - Tests of the SNDR function on the ideal 9-level loop and on synthetic tones
+     - see ``doc/coefficients.md``
+   * - R10
+     - Noise budgeted with typical capacitance misses ff_hot, where the bcs capacitors are smallest
+     - minor
+     - Budget at ff_hot, flicker held to 3e-10 V², stretch rows stated out of reach
+     - ``model`` bench at ff_hot with each noise term of the .noise estimate
+     - no, the model is not built
+   * - R11
+     - On the level points the model reads the right code whatever its coefficients
+     - major
+     - ``model_agreement`` also holds 0.3, and the model prints its own x1 rms and code changes
+     - ``model_agreement`` at 0.3, a test with the model's b1 forced to 0
+     - no, the model is not built
+   * - R12
+     - Half the DAC's full-scale step was used for settling, and the real step kicks the virtual
+       ground to about -0.23 V
+     - major
+     - The settling step is the full vrefn-to-vrefp swing in both directions, and the lowest
+       virtual-ground voltage is printed
+     - ``int1_settling`` (``vg_min_mv``)
+     - schematic yes, extracted no
+   * - R13
+     - No runs at the crossings of the ranges, where the constant-gm current and the PMOS headroom
+       are at their extremes
+     - major
+     - Each block's shortest bench runs at the crossings from a make target outside CI
+     - ``make crossings``
+     - no, listed in ``signoff/pending``
+   * - D1
+     - With the summer's x2 plates held at vcm the loop is first order, yet the DC rows, x1 rms
+       and code changes all look healthy
+     - major
+     - ``modulator_dc`` samples x1, x2, the summing node and the code every cycle and fits the
+       loop equations: ``b1_error_pct``, ``c_error_pct``, ``a2_ratio_error_pct`` (summer weights)
+       and ``decision_errors``
+     - Rows ``loop_b1``, ``loop_c``, ``loop_feedforward`` and ``loop_decisions`` at 0.3 of full
+       scale; unit tests of the fit with the x2 path removed
+     - yes
+   * - D2
+     - With the DWA pointer stuck at 0 in the assembled circuit every DC row still passes
+     - major
+     - ``modulator_dc`` counts how often each DAC unit is selected over the 256 cycles
+     - Row ``dwa_rotation`` (``unit_spread`` at most 1)
+     - yes
+   * - D3
+     - The SNDR row never uses parameters from the extracted first integrator, so a drawn unit
+       error is not seen
+     - major
+     - Once int1 is drawn, its unit weights, gain polynomial, settling and noise are measured on
+       the extracted netlist at each corner and fed to the model
+     - ``model`` bench with extracted parameters
+     - no, listed in ``signoff/pending``
+   * - D4
+     - No block supplied VCMI, so benches would drive it from an ideal source
+     - major
+     - The bias cell holds a decoupled rppd divider from vcm that gives VCMI, used in every bench
+     - ``startup``, ``power`` and ``modulator_dc``
+     - yes
