@@ -5,8 +5,11 @@
 xdac inp inn vrefp vrefn topp topn sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 p1d p1db p2d p2db vdd vss dac
 
 * TOP-PLATE SWITCHES
-xmtp1 topp p1 vcmi vss sg13_lv_nmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xmtn1 topn p1 vcmi vss sg13_lv_nmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* The p1 switches are kept small because part of their channel charge leaves through Cs and the
+* input switches, whose resistance follows the input, and so becomes a differential error; 2 um
+* still settles the top plates to vcmi within a few ns.
+xmtp1 topp p1 vcmi vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmtn1 topn p1 vcmi vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmtp2 topp p2 vgp vss sg13_lv_nmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xmtn2 topn p2 vgn vss sg13_lv_nmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 

@@ -102,9 +102,9 @@ are listed in ``signoff/pending``.
      - No runs at the crossings of the ranges, where the constant-gm current and the PMOS headroom
        are at their extremes
      - major
-     - Each block's shortest bench runs at the crossings from a make target outside CI
-     - ``make crossings``
-     - no, listed in ``signoff/pending``
+     - Each block's shortest bench runs at the crossings, outside CI, with results recorded
+     - the crossing runs
+     - no, not run yet, listed in ``signoff/pending``
    * - D1
      - With the summer's x2 plates held at vcm the loop is first order, yet the DC rows, x1 rms
        and code changes all look healthy
@@ -132,6 +132,8 @@ are listed in ``signoff/pending``.
    * - D4
      - No block supplied VCMI, so benches would drive it from an ideal source
      - major
-     - The bias cell holds a decoupled rppd divider from vcm that gives VCMI, used in every bench
+     - The bias cell holds a decoupled rppd divider from vcm that gives VCMI (5 uA from the vcm
+       reference), used in every bench
      - ``startup``, ``power`` and ``modulator_dc``
-     - yes
+     - yes; its recovery from the top-plate charge is still too slow, see
+       ``doc/notes/int1_code_dependent_error.md``
