@@ -29,7 +29,7 @@ PHASES = {
     "p2d": (162.8, 316.0),
 }
 EDGE_NS = 1.0
-STEPS = ("5n", "4n")                # print step and largest time step, one for each attempt
+STEP = "5n"                         # print step and largest time step
 
 # SAMPLING
 # integrators and summing node are read late in p1, codes after the latch and logic,
@@ -110,8 +110,7 @@ def deck(mode, env, vin_fs, cycles_total, ramp=None):
 
 
 def run_ngspice(env, lines, name):
-    """Run a deck and return its CPU time; a deck stopped by 'timestep too small' is run again
-    with the next largest time step, because that stop falls on a random comparator edge."""
+    """Run a deck and return its CPU time."""
     workdir = env["dir"]
     workdir.mkdir(parents=True, exist_ok=True)
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
@@ -119,21 +118,13 @@ def run_ngspice(env, lines, name):
         "set num_threads=1\nset ng_nomodcheck\nset wr_singlescale\nset wr_vecnames\n"
         + "".join(f"osdi {pdk / lib}\n" for lib in
                   ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")))
-    cpu = 0.0
-    for attempt, step in enumerate(STEPS, start=1):
-        text = "\n".join(lines).replace("{STEP}", step) + "\n"
-        path = workdir / f"{name}.sp"
-        path.write_text(text)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        result = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        cpu += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-        (workdir / f"{name}.log").write_text(result.stdout)
-        if "timestep too small" in result.stdout.lower() and attempt < len(STEPS):
-            print(f"modulator: timestep too small with a {step} step, running again",
-                  file=sys.stderr)
-            continue
-        break
+    path = workdir / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    (workdir / f"{name}.log").write_text(result.stdout)
 
     output = result.stdout.lower()
     fatal = [line for line in output.splitlines() if "error" in line and "errors" not in line]
@@ -142,7 +133,6 @@ def run_ngspice(env, lines, name):
     if result.returncode != 0 or fatal or "simulation interrupted" in output:
         print(result.stdout[-4000:], file=sys.stderr)
         sys.exit(f"modulator: ngspice failed on {path}")
-    print(f"attempts = {attempt}")
     return cpu
 
 
@@ -158,7 +148,7 @@ def conversion(env, vin_fs):
     saved += [f"v(xdut.sel{unit})" for unit in range(8)]
     lines += [".save " + " ".join(saved),
               ".control",
-              f"tran {{STEP}} {stop:.6e}",
+              f"tran {STEP} {stop:.6e}",
               "wrdata record.txt " + " ".join(saved),
               ".endc",
               ".end"]
@@ -193,7 +183,7 @@ def power(env):
     begin = START + first * PERIOD
     lines += [".save i(vdd)",
               ".control",
-              f"tran {{STEP}} {stop:.6e}",
+              f"tran {STEP} {stop:.6e}",
               f"meas tran supply_current avg i(vdd) from={begin:.6e} to={begin + count * PERIOD:.6e}",
               f"let analog_uw = -supply_current * {env['vdd']} * 1e6",
               "echo \"analog_uw = $&analog_uw\"",
@@ -213,7 +203,7 @@ def startup(env):
     lines += [".save @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] "
               + " ".join(f"v(xdut.{node})" for node in outputs),
               ".control",
-              f"tran {{STEP}} {stop:.6e}",
+              f"tran {STEP} {stop:.6e}",
               f"meas tran reference find @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] at={judged:.6e}",
               "let cm1 = v(xdut.x1p) + v(xdut.x1n)",
               "let cm2 = v(xdut.x2p) + v(xdut.x2n)",

@@ -22,7 +22,31 @@ review of the plan is in `doc/design_review.rst`.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (estimated wire loads, no layout), from `.ci/run` on a clean clone of the commit that cut int1's p1 top-plate switches to 2 um, which ran `signoff run signoff/tailorsigma.toml`. Nothing here comes from the model or an extracted layout, which do not exist yet.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| dc_tracking_tt, error in % of full scale, worst of -0.5, 0, 0.3, 0.5 | at most 0.5 | 0.29 | | | met |
+| dc_tracking, same, every corner | at most 0.5 | 0.29 | 0.098 | no figure | pending: ff_hot runs stop on 'timestep too small' |
+| int1_settling, % of the full-scale DAC step at 140 ns | at most 0.1 | 0.037 | 0.080 | 0.029 | met |
+| ota1_offset, sigma of 40 seeds at tt | at most 1.5 mV | 1.35 mV | | | met |
+| int1_phase_margin / int1_cm_phase_margin | 60 / 45 deg | 74.2 / 86.5 | 83.6 / 88.0 | 68.8 / 87.9 | met |
+| int2_phase_margin / int2_cm_phase_margin | 60 / 45 deg | 75.3 / 112.5 | 81.6 / 112.3 | 69.3 / 113.9 | met |
+| bias_startup, 15 us after a 5 us ramp | at least 1 uA | 4.93 | 3.03 | no figure | pending: ff_hot run stops on 'timestep too small' |
+| cm_startup | at most 50 mV | 8.1 | 21.9 | no figure | pending, as above |
+| power, analog part | at most 550 uW | 375 uW | | | pending: routed logic's power report not built |
+| dwa_bench / dwa_reset | 0 / 0 | 0 / 0 | | | met |
+| loop_b1 / loop_c, fitted gain error at 0.3 | at most 3% | 0.22 / 0.45 | 0.21 / 0.58 | no figure | pending at ff_hot |
+| loop_feedforward, x2 weight over x1 weight at 0.3 | at most 5% | 0.015 | 0.43 | no figure | pending at ff_hot |
+| dwa_rotation, unit-count spread over 256 cycles | at most 1 | 1 | 1 | no figure | pending at ff_hot |
+| dac_gain | at most 0.1% | 0.048 | 0.039 | 0.176 | pending: missed at ff_hot |
+| int2_gain | at most 1% | 0.87 | 0.97 | 0.86 | met |
+| quantizer_trips, worst trip error in y units | at most 37.5 mV | 3.0 | 21.0 | 27.0 | met |
+| sndr, dynamic_range, harmonic_dwa, model_agreement | 78 dB, 82 dB, -88 dBc, 0.3% | | | | pending: the model is not built |
+| dwa_setup_slack, dwa_hold_slack, dwa_route | | | | | pending: the logic is not placed and routed |
+
+Ideal-loop figures (model level, `python3 -m sigma.coefficients`): 94.5 dB SNDR at -3 dBFS, stable to
+0.985 of full scale. Every open item and its reason is in `signoff/pending`.
 
 ## Blocks
 
@@ -56,4 +80,14 @@ CI runs `.ci/run`, which installs the Python packages, builds the d_cosim librar
 `make test` and then `signoff run` on each configuration in `signoff/`. Whatever is not met yet is
 listed in `signoff/pending`, which CI prints.
 
-CPU_TABLE
+## Run time
+
+Each whole-modulator run of 289 cycles took 1640 to 1720 s of CPU time at tt and ss_cold (`cpu_s` of
+`modulator_dc` in the same run), against a budget of 20 CPU minutes (1200 s), so the budget is
+missed by about 40%. The circuit has about 700 MOS devices and costs about 19 ms a time point at
+roughly 360 points a cycle. `signoff run` simulates the twelve corner and input points eight at a
+time on this 8-core machine, and the ff_hot runs stop early on 'timestep too small'
+(`doc/notes/modulator_timestep_too_small.md`). The recorded `.ci/run` reran each failed ff_hot deck
+once with a 4 ns step, which also stopped, and was still running its last ff_hot attempt after 70
+minutes of wall time. The bench now runs each deck once, which should bring the modulator runs to two
+waves of about 30 minutes, against an aim of 30 minutes for the whole of CI.

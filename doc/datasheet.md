@@ -38,7 +38,19 @@ output change cuts a time step short, so a combinational path from the comparato
 `modulator_dc` simulates the whole circuit on transistors with the DWA RTL in d_cosim for 289
 cycles and reads the mean code of the last 256. It also fits the loop equations to every cycle.
 
-RESULTS_MODULATOR
+Figures from the schematic, `.ci/run` on a clean clone (see the README for the run).
+
+| vin_fs | tt mean code | tt error | ss_cold mean code | ss_cold error |
+|---|---|---|---|---|
+| -0.5 | 1.992 | 0.20% | 1.996 | 0.098% |
+| 0 | 4.000 | 0 | 4.000 | 0 |
+| 0.3 | 5.211 | 0.27% | 5.203 | 0.078% |
+| 0.5 | 6.012 | 0.29% | 6.004 | 0.098% |
+
+One count in 256 cycles is 0.098% of full scale. At 0.3 of full scale and tt, x1 is 30.5 mV rms
+with 176 code changes, the fitted b1 and c are within 0.22% and 0.45% of 0.5 and 1, the summer gain
+g is 0.104, and no decision away from the thresholds differs from u + 4 x1 + 2 x2. Each DAC unit is
+selected within one of every other unit over the 256 cycles.
 
 ![Per-cycle x1, x2 and code](img/cycles_ss_cold_0p3.png)
 
@@ -47,12 +59,26 @@ and vin_fs = 0.3 (schematic).
 
 ## Blocks
 
-RESULTS_BLOCKS
+| block | figure | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| bias | reference current | 4.93 uA | 3.03 uA | 7.51 uA | startup (ff_hot from a bias-only deck) |
+| bias | VCMI | 0.2499 V | 0.2499 V | 0.2499 V | bias-only operating point |
+| int1 | settling error at 140 ns | 0.037% | 0.080% | 0.029% | int1_settling |
+| int1 | phase margin, differential / CM | 74 / 87 deg | 84 / 88 deg | 69 / 88 deg | int1_stability |
+| int1 | DAC gain error | 0.048% | 0.039% | 0.176% | dac_gain |
+| OTA1 | offset sigma, 40 seeds | 1.35 mV | | | ota1_offset |
+| int2 | update error over a 180 mV pattern | 0.87% | 0.97% | 0.86% | int2_step |
+| int2 | phase margin, differential / CM | 75 / 112 deg | 82 / 112 deg | 69 / 114 deg | int2_stability |
+| quantizer | summing-node CM in p1 | 373 mV | 374 mV | 373 mV | quantizer |
+| quantizer | worst trip error in y units | 3 mV | 21 mV | 27 mV | quantizer |
+| whole circuit | analog power | 375 uW | | | power |
+
+The bias figures at ff_hot and the VCMI figures come from a bias-only operating-point deck run
+while designing, not from a sign-off bench. The power figure holds the supply and the VCMI divider's
+current from vcm; the DWA logic runs in d_cosim and draws no power there.
 
 ## Known limits of this cut
 
-- At vin_fs = 0.5 the mean code at tt is 0.68% of full scale high
-  (`doc/notes/int1_code_dependent_error.md`).
 - At ff_hot the whole-modulator runs stop on ngspice's "timestep too small" at pl edges, so the
   DC rows have no figure there (`doc/notes/modulator_timestep_too_small.md`).
 - The DAC gain error is 0.177% at ff_hot against 0.1%.

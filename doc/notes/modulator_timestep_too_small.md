@@ -11,6 +11,9 @@ ff_hot. The latch tail and cross-coupled nodes carry only junction capacitance, 
 model there gave the step control nothing to hold on to.
 
 We added `cshunt=1e-16` to the modulator decks, which puts 0.1 fF on every node. This is two orders
-below the wire loads of the schematics. The ff_hot deck that stopped at 2.43 us then ran through
-without a stop, in less CPU time than before. The bench still reruns a deck with the next smaller
-step if ngspice stops this way, and prints `attempts` so that a rerun is visible.
+below the wire loads of the schematics. The ff_hot deck that stopped at 2.43 us then ran past that
+point, and every run at tt and ss_cold in the sign-off run finished. The ff_hot runs still stop,
+after 18 to 110 cycles, and a second attempt with a 4 ns step stopped as well at every ff_hot point,
+so the bench runs each deck once and the ff_hot rows are listed in `signoff/pending`. The start-up
+bench stops the same way at ff_hot after 6 us. The cause at ff_hot is not found yet; cshunt=1e-15,
+maxord=2, trtol=1 and trapezoidal integration did not remove it in a reduced set of runs.
