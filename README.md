@@ -87,7 +87,6 @@ Each whole-modulator run of 289 cycles took 1640 to 1720 s of CPU time at tt and
 missed by about 40%. The circuit has about 700 MOS devices and costs about 19 ms a time point at
 roughly 360 points a cycle. `signoff run` simulates the twelve corner and input points eight at a
 time on this 8-core machine, and the ff_hot runs stop early on 'timestep too small'
-(`doc/notes/modulator_timestep_too_small.md`). The recorded `.ci/run` reran each failed ff_hot deck
-once with a 4 ns step, which also stopped, and was still running its last ff_hot attempt after 70
-minutes of wall time. The bench now runs each deck once, which should bring the modulator runs to two
-waves of about 30 minutes, against an aim of 30 minutes for the whole of CI.
+(`doc/notes/modulator_timestep_too_small.md`). The recorded `.ci/run` reran each failed ff_hot deck once with a 4 ns step, which also stopped, and took 80 minutes of wall time,
+of which `signoff run` spent 4132 s on its rows and 50 s on the planted faults. The bench now runs each deck once,
+which should save the second ff_hot attempts (up to 30 minutes), against an aim of 30 minutes for the whole of CI.
