@@ -136,6 +136,24 @@ def run_ngspice(env, lines, name):
     return cpu
 
 
+def per_cycle(data, first, count, vdd):
+    """Samples of cycles first .. first+count-1 of a DC conversion record, one a cycle."""
+    time = data["time"]
+    starts = START + PERIOD * np.arange(first, first + count)
+
+    def at(node, offset_ns):
+        return cycles.sample(time, data[node], starts + offset_ns * 1e-9)
+
+    return {
+        "x1": at("v(xdut.x1p)", X_SAMPLE_NS) - at("v(xdut.x1n)", X_SAMPLE_NS),
+        "x2": at("v(xdut.x2p)", X_SAMPLE_NS) - at("v(xdut.x2n)", X_SAMPLE_NS),
+        "summing": at("v(xdut.yp)", SUMMING_SAMPLE_NS) - at("v(xdut.yn)", SUMMING_SAMPLE_NS),
+        "code": sum(cycles.bits(at(f"v(code{bit})", CODE_SAMPLE_NS), vdd) << bit for bit in range(4)),
+        "selections": np.column_stack(
+            [cycles.bits(at(f"v(xdut.sel{unit})", SELECTION_SAMPLE_NS), vdd) for unit in range(8)]),
+    }
+
+
 def conversion(env, vin_fs):
     vdd = env["vdd"]
     vref = env["vrefp"] - env["vrefn"]
@@ -154,23 +172,12 @@ def conversion(env, vin_fs):
               ".end"]
     cpu = run_ngspice(env, lines, "modulator_dc")
 
-    data = cycles.read_wrdata(env["dir"] / "record.txt")
-    time = data["time"]
-    starts = START + PERIOD * np.arange(total)
-
-    def at(node, offset_ns):
-        return cycles.sample(time, data[node], starts + offset_ns * 1e-9)
-
-    x1 = at("v(xdut.x1p)", X_SAMPLE_NS) - at("v(xdut.x1n)", X_SAMPLE_NS)
-    x2 = at("v(xdut.x2p)", X_SAMPLE_NS) - at("v(xdut.x2n)", X_SAMPLE_NS)
-    summing = at("v(xdut.yp)", SUMMING_SAMPLE_NS) - at("v(xdut.yn)", SUMMING_SAMPLE_NS)
-    code = sum(cycles.bits(at(f"v(code{bit})", CODE_SAMPLE_NS), vdd) << bit for bit in range(4))
-    selections = np.column_stack(
-        [cycles.bits(at(f"v(xdut.sel{unit})", SELECTION_SAMPLE_NS), vdd) for unit in range(8)])
+    samples = per_cycle(cycles.read_wrdata(env["dir"] / "record.txt"), 0, total, vdd)
 
     # the input across the pins, after the 500 ohm sources
     u = vin_fs * vref
-    result = cycles.figures(u, x1, x2, summing, code, selections, vref, vin_fs,
+    result = cycles.figures(u, samples["x1"], samples["x2"], samples["summing"], samples["code"],
+                            samples["selections"], vref, vin_fs,
                             SETTLE_CYCLES, RECORD_CYCLES)
     result["cpu_s"] = cpu
     return result

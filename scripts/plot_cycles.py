@@ -26,18 +26,9 @@ def main():
     parser.add_argument("--vdd", type=float, default=1.2, help="supply of the run, for the logic threshold")
     args = parser.parse_args()
 
-    data = cycles.read_wrdata(args.record)
-    time = data["time"]
     first = modulator.SETTLE_CYCLES
-    starts = modulator.START + modulator.PERIOD * np.arange(first, first + args.cycles)
-
-    def at(node, offset_ns):
-        return cycles.sample(time, data[node], starts + offset_ns * 1e-9)
-
-    x1 = at("v(xdut.x1p)", modulator.X_SAMPLE_NS) - at("v(xdut.x1n)", modulator.X_SAMPLE_NS)
-    x2 = at("v(xdut.x2p)", modulator.X_SAMPLE_NS) - at("v(xdut.x2n)", modulator.X_SAMPLE_NS)
-    code = sum(cycles.bits(at(f"v(code{bit})", modulator.CODE_SAMPLE_NS), args.vdd) << bit
-               for bit in range(4))
+    samples = modulator.per_cycle(cycles.read_wrdata(args.record), first, args.cycles, args.vdd)
+    x1, x2, code = samples["x1"], samples["x2"], samples["code"]
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 3.6), sharex=True)
     index = np.arange(first, first + args.cycles)
