@@ -2,25 +2,25 @@
 
 * CORE
 * beta multiplier, K = 4, so gm1 = 1/R and the reference is 5 uA at tt with rppd 1 um by 76 um
-xmn1 vbn vbn vss vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn2a nbp vbn nrs vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn2b nbp vbn nrs vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn2c nbp vbn nrs vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn2d nbp vbn nrs vss sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn1 vbn vbn vss vss sg13_lv_nmos w=2u l=2u
+xmn2a nbp vbn nrs vss sg13_lv_nmos w=2u l=2u
+xmn2b nbp vbn nrs vss sg13_lv_nmos w=2u l=2u
+xmn2c nbp vbn nrs vss sg13_lv_nmos w=2u l=2u
+xmn2d nbp vbn nrs vss sg13_lv_nmos w=2u l=2u
 xrs nrs vss vss rppd w=1u l=76u
-xmp1 vbn nbp vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmp2 nbp nbp vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmp1 vbn nbp vdd vdd sg13_lv_pmos w=4u l=2u
+xmp2 nbp nbp vdd vdd sg13_lv_pmos w=4u l=2u
 
 * START-UP
 * weak pull-up holds nst high until vbn rises, then xmsn pulls it below the injector threshold
-xmsp nst vss vdd vdd sg13_lv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmsn nst vbn vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmsi nbp nst vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsp nst vss vdd vdd sg13_lv_pmos w=0.5u l=20u
+xmsn nst vbn vss vss sg13_lv_nmos w=2u l=1u
+xmsi nbp nst vss vss sg13_lv_nmos w=0.5u l=1u
 
 * OUTPUT MIRRORS
-xmo1 ib_int1 nbp vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmo2 ib_int2 nbp vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmo3 ib_quant nbp vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmo1 ib_int1 nbp vdd vdd sg13_lv_pmos w=4u l=2u
+xmo2 ib_int2 nbp vdd vdd sg13_lv_pmos w=4u l=2u
+xmo3 ib_quant nbp vdd vdd sg13_lv_pmos w=4u l=2u
 
 * VCMI GENERATOR
 * 7:5 rppd divider from vcm, so vcmi = 5/12 of vcm tracks the reference and not the supply

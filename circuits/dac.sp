@@ -1,37 +1,37 @@
 .subckt dac_unit inp inn vrefp vrefn topp topn sel p1d p1db p2d p2db vdd vss
 
 * GATE DRIVERS
-xmsn selb sel vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmsp selb sel vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmhn1 hib p2d mh vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmhn2 mh sel vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmhp1 hib p2d vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmhp2 hib sel vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmhin hi hib vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmhip hi hib vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmln1 lob p2d ml vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmln2 ml selb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmlp1 lob p2d vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmlp2 lob selb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmlin lo lob vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmlip lo lob vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsn selb sel vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmsp selb sel vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmhn1 hib p2d mh vss sg13_lv_nmos w=1u l=0.13u
+xmhn2 mh sel vss vss sg13_lv_nmos w=1u l=0.13u
+xmhp1 hib p2d vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmhp2 hib sel vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmhin hi hib vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmhip hi hib vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmln1 lob p2d ml vss sg13_lv_nmos w=1u l=0.13u
+xmln2 ml selb vss vss sg13_lv_nmos w=1u l=0.13u
+xmlp1 lob p2d vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmlp2 lob selb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmlin lo lob vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmlip lo lob vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * P SIDE
-xmipn inp p1d botp vss sg13_lv_nmos w=12u l=1u ng=3 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmipp inp p1db botp vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmrpn vrefp hi botp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmrpp vrefp hib botp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmrnn vrefn lo botp vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmrnp vrefn lob botp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmipn inp p1d botp vss sg13_lv_nmos w=12u l=1u ng=3
+xmipp inp p1db botp vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xmrpn vrefp hi botp vss sg13_lv_nmos w=1u l=0.13u
+xmrpp vrefp hib botp vdd sg13_lv_pmos w=4u l=0.13u
+xmrnn vrefn lo botp vss sg13_lv_nmos w=2u l=0.13u
+xmrnp vrefn lob botp vdd sg13_lv_pmos w=1u l=0.13u
 xcp topp botp cap_cmim w=15.8u l=15.8u
 
 * N SIDE
-xminn inn p1d botn vss sg13_lv_nmos w=12u l=1u ng=3 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xminp inn p1db botn vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmsnn vrefn hi botn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmsnp vrefn hib botn vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmspn vrefp lo botn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmspp vrefp lob botn vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xminn inn p1d botn vss sg13_lv_nmos w=12u l=1u ng=3
+xminp inn p1db botn vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xmsnn vrefn hi botn vss sg13_lv_nmos w=2u l=0.13u
+xmsnp vrefn hib botn vdd sg13_lv_pmos w=1u l=0.13u
+xmspn vrefp lo botn vss sg13_lv_nmos w=1u l=0.13u
+xmspp vrefp lob botn vdd sg13_lv_pmos w=4u l=0.13u
 xcn topn botn cap_cmim w=15.8u l=15.8u
 
 * WIRE LOADS

@@ -8,10 +8,10 @@ xdac inp inn vrefp vrefn topp topn sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 p1d p
 * The p1 switches are kept small because part of their channel charge leaves through Cs and the
 * input switches, whose resistance follows the input, and so becomes a differential error; 2 um
 * still settles the top plates to vcmi within a few ns.
-xmtp1 topp p1 vcmi vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmtn1 topn p1 vcmi vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmtp2 topp p2 vgp vss sg13_lv_nmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xmtn2 topn p2 vgn vss sg13_lv_nmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xmtp1 topp p1 vcmi vss sg13_lv_nmos w=2u l=0.13u
+xmtn1 topn p1 vcmi vss sg13_lv_nmos w=2u l=0.13u
+xmtp2 topp p2 vgp vss sg13_lv_nmos w=10u l=0.13u ng=2
+xmtn2 topn p2 vgn vss sg13_lv_nmos w=10u l=0.13u ng=2
 
 * OTA
 * The p-side array drives the inverting input, so x1p rises when the sampled inp exceeds its DAC level.
@@ -61,10 +61,10 @@ xcl2 x1p x1n cap_cmim w=12.9u l=12.9u
 * previous p1, so x1 takes a small kick at each p1 edge that settles long before pl.
 xcs1 slp sln cap_cmim w=12.9u l=12.9u
 xcs2 slp sln cap_cmim w=12.9u l=12.9u
-xms1n x1p p1 slp vss sg13_lv_nmos w=10u l=0.5u ng=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xms1p x1p p1b slp vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xms2n x1n p1 sln vss sg13_lv_nmos w=10u l=0.5u ng=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xms2p x1n p1b sln vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xms1n x1p p1 slp vss sg13_lv_nmos w=10u l=0.5u ng=2
+xms1p x1p p1b slp vdd sg13_lv_pmos w=10u l=0.13u ng=2
+xms2n x1n p1 sln vss sg13_lv_nmos w=10u l=0.5u ng=2
+xms2p x1n p1b sln vdd sg13_lv_pmos w=10u l=0.13u ng=2
 
 * SWITCHED-CAPACITOR CMFB
 * Cr is charged to vcm - vbload in p2 and placed across x1 - cmfb in p1. cmfb therefore settles
@@ -73,18 +73,18 @@ xccp x1p cmfb cap_cmim w=11.5u l=11.5u
 xccn x1n cmfb cap_cmim w=11.5u l=11.5u
 xcrp crp crb cap_cmim w=8.1u l=8.1u
 xcrn crn crb cap_cmim w=8.1u l=8.1u
-xmc1n x1p p1 crp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc1p x1p p1b crp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmc2n x1n p1 crn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc2p x1n p1b crn vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmc3n cmfb p1 crb vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc3p cmfb p1b crb vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmc4n vcm p2 crp vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc4p vcm p2b crp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmc5n vcm p2 crn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc5p vcm p2b crn vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmc6n vbload p2 crb vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc6p vbload p2b crb vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmc1n x1p p1 crp vss sg13_lv_nmos w=1u l=0.13u
+xmc1p x1p p1b crp vdd sg13_lv_pmos w=2u l=0.13u
+xmc2n x1n p1 crn vss sg13_lv_nmos w=1u l=0.13u
+xmc2p x1n p1b crn vdd sg13_lv_pmos w=2u l=0.13u
+xmc3n cmfb p1 crb vss sg13_lv_nmos w=1u l=0.13u
+xmc3p cmfb p1b crb vdd sg13_lv_pmos w=2u l=0.13u
+xmc4n vcm p2 crp vss sg13_lv_nmos w=1u l=0.13u
+xmc4p vcm p2b crp vdd sg13_lv_pmos w=2u l=0.13u
+xmc5n vcm p2 crn vss sg13_lv_nmos w=1u l=0.13u
+xmc5p vcm p2b crn vdd sg13_lv_pmos w=2u l=0.13u
+xmc6n vbload p2 crb vss sg13_lv_nmos w=1u l=0.13u
+xmc6p vbload p2b crb vdd sg13_lv_pmos w=2u l=0.13u
 
 * WIRE LOADS
 xcw1 vgp vss cparasitic c=30f

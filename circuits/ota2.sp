@@ -1,35 +1,35 @@
 .subckt ota2 inp inn outp outn cmfb vbload ibias vdd vss
 
 * BIAS REFERENCE
-xmb0 ibias ibias vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmb1 vbtail ibias vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmb2 vbload ibias vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmb3 vbtail vbtail vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmb0 ibias ibias vss vss sg13_lv_nmos w=2u l=1u
+xmb1 vbtail ibias vss vss sg13_lv_nmos w=1u l=1u
+xmb2 vbload ibias vss vss sg13_lv_nmos w=2u l=1u
+xmb3 vbtail vbtail vdd vdd sg13_lv_pmos w=2u l=1u
 
 * LOAD REPLICA
 * half of one output load at half its current, so cmfb settles at vbload when the output sits at vcm
-xmb4 vbload vbload vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmb4 vbload vbload vdd vdd sg13_lv_pmos w=8u l=2u
 
 * INPUT PAIR
-xmt tail vbtail vdd vdd sg13_lv_pmos w=3.2u l=1u as=1.088p ad=1.088p ps=7.08u pd=7.08u
-xm1 o1n inp tail vdd sg13_lv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xm2 o1p inn tail vdd sg13_lv_pmos w=16u l=1u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmt tail vbtail vdd vdd sg13_lv_pmos w=3.2u l=1u
+xm1 o1n inp tail vdd sg13_lv_pmos w=16u l=1u ng=2
+xm2 o1p inn tail vdd sg13_lv_pmos w=16u l=1u ng=2
 
 * FIRST-STAGE LOADS
 * The cross-coupled pair is 0.9 of the diode width, which keeps the common-mode impedance low
 * and the differential gain high. The ratio must stay below one or the stage latches.
-xm3 o1n o1n vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm4 o1p o1p vss vss sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xm5 o1n o1p vss vss sg13_lv_nmos w=0.9u l=2u as=0.306p ad=0.306p ps=2.48u pd=2.48u
-xm6 o1p o1n vss vss sg13_lv_nmos w=0.9u l=2u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xm3 o1n o1n vss vss sg13_lv_nmos w=1u l=2u
+xm4 o1p o1p vss vss sg13_lv_nmos w=1u l=2u
+xm5 o1n o1p vss vss sg13_lv_nmos w=0.9u l=2u
+xm6 o1p o1n vss vss sg13_lv_nmos w=0.9u l=2u
 
 * SECOND STAGE
 * The NMOS copy the first-stage loads through the o1 common mode. Their width sets the current
 * against the vbload replica, and any mismatch appears as output common-mode error.
-xm7 outp o1n vss vss sg13_lv_nmos w=7.2u l=2u as=2.448p ad=2.448p ps=15.08u pd=15.08u
-xm8 outn o1p vss vss sg13_lv_nmos w=7.2u l=2u as=2.448p ad=2.448p ps=15.08u pd=15.08u
-xm9 outp cmfb vdd vdd sg13_lv_pmos w=16u l=2u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xm10 outn cmfb vdd vdd sg13_lv_pmos w=16u l=2u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xm7 outp o1n vss vss sg13_lv_nmos w=7.2u l=2u
+xm8 outn o1p vss vss sg13_lv_nmos w=7.2u l=2u
+xm9 outp cmfb vdd vdd sg13_lv_pmos w=16u l=2u ng=2
+xm10 outn cmfb vdd vdd sg13_lv_pmos w=16u l=2u ng=2
 
 * MILLER COMPENSATION
 * about 26 kohm puts the zero near twice the phase-1 crossover

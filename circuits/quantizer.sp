@@ -1,9 +1,9 @@
 .subckt quantizer yp yn vrefp vrefn vcmq pl plb d1 d2 d3 d4 d5 d6 d7 d8 ibias vdd vss
 
 * BIAS
-xmb1 ibias ibias vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmb2 pbias ibias vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmb3 pbias pbias vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmb1 ibias ibias vss vss sg13_lv_nmos w=2u l=1u
+xmb2 pbias ibias vss vss sg13_lv_nmos w=2u l=1u
+xmb3 pbias pbias vdd vdd sg13_lv_pmos w=4u l=1u
 
 * REFERENCE LADDER
 * Equal 2 um units between the taps keep the spacings matched and proportional to vrefp - vrefn.

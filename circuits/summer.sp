@@ -12,37 +12,37 @@ xc1n yn b1n cap_cmim w=23.05u l=23.05u
 xc2n yn b2n cap_cmim w=16.28u l=16.28u
 
 * SAMPLING SWITCHES ON P1D
-xsup_n bup p1d inp vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsup_p bup p1db inp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xsun_n bun p1d inn vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsun_p bun p1db inn vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xs1p_n b1p p1d x1p vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xs1p_p b1p p1db x1p vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xs1n_n b1n p1d x1n vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xs1n_p b1n p1db x1n vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xs2p_n b2p p1d x2p vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xs2p_p b2p p1db x2p vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xs2n_n b2n p1d x2n vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xs2n_p b2n p1db x2n vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsup_n bup p1d inp vss sg13_lv_nmos w=2u l=0.5u
+xsup_p bup p1db inp vdd sg13_lv_pmos w=4u l=0.13u
+xsun_n bun p1d inn vss sg13_lv_nmos w=2u l=0.5u
+xsun_p bun p1db inn vdd sg13_lv_pmos w=4u l=0.13u
+xs1p_n b1p p1d x1p vss sg13_lv_nmos w=4u l=0.5u
+xs1p_p b1p p1db x1p vdd sg13_lv_pmos w=8u l=0.13u
+xs1n_n b1n p1d x1n vss sg13_lv_nmos w=4u l=0.5u
+xs1n_p b1n p1db x1n vdd sg13_lv_pmos w=8u l=0.13u
+xs2p_n b2p p1d x2p vss sg13_lv_nmos w=2u l=0.5u
+xs2p_p b2p p1db x2p vdd sg13_lv_pmos w=4u l=0.13u
+xs2n_n b2n p1d x2n vss sg13_lv_nmos w=2u l=0.5u
+xs2n_p b2n p1db x2n vdd sg13_lv_pmos w=4u l=0.13u
 
 * PLATE RESET TO VCM ON P2D
 * input plates return to vcm, not vcmq, so the comparators see vcmq in both phases
-xrup_n bup p2d vcm vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrup_p bup p2db vcm vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xrun_n bun p2d vcm vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrun_p bun p2db vcm vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xr1p_n b1p p2d vcm vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xr1p_p b1p p2db vcm vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xr1n_n b1n p2d vcm vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xr1n_p b1n p2db vcm vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xr2p_n b2p p2d vcm vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xr2p_p b2p p2db vcm vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xr2n_n b2n p2d vcm vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xr2n_p b2n p2db vcm vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrup_n bup p2d vcm vss sg13_lv_nmos w=2u l=0.5u
+xrup_p bup p2db vcm vdd sg13_lv_pmos w=4u l=0.13u
+xrun_n bun p2d vcm vss sg13_lv_nmos w=2u l=0.5u
+xrun_p bun p2db vcm vdd sg13_lv_pmos w=4u l=0.13u
+xr1p_n b1p p2d vcm vss sg13_lv_nmos w=4u l=0.5u
+xr1p_p b1p p2db vcm vdd sg13_lv_pmos w=8u l=0.13u
+xr1n_n b1n p2d vcm vss sg13_lv_nmos w=4u l=0.5u
+xr1n_p b1n p2db vcm vdd sg13_lv_pmos w=8u l=0.13u
+xr2p_n b2p p2d vcm vss sg13_lv_nmos w=2u l=0.5u
+xr2p_p b2p p2db vcm vdd sg13_lv_pmos w=4u l=0.13u
+xr2n_n b2n p2d vcm vss sg13_lv_nmos w=2u l=0.5u
+xr2n_p b2n p2db vcm vdd sg13_lv_pmos w=4u l=0.13u
 
 * SUMMING NODE RESET ON P2
-xryp yp p2 vcmq vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xryn yn p2 vcmq vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xryp yp p2 vcmq vss sg13_lv_nmos w=4u l=0.13u
+xryn yn p2 vcmq vss sg13_lv_nmos w=4u l=0.13u
 
 * WIRE LOADS
 xcw1 yp vss cparasitic c=30f
