@@ -1,9 +1,9 @@
 .subckt quantizer yp yn vrefp vrefn vcmq pl plb d1 d2 d3 d4 d5 d6 d7 d8 ibias vdd vss
 
 * BIAS
-xmb1 ibias ibias vss vss sg13_lv_nmos w=2u l=1u
-xmb2 pbias ibias vss vss sg13_lv_nmos w=2u l=1u
-xmb3 pbias pbias vdd vdd sg13_lv_pmos w=4u l=1u
+xmb1 ibias ibias vss vss sg13_lv_nmos w=2u l=1u $ 1:1 copy of the 5 uA reference
+xmb2 pbias ibias vss vss sg13_lv_nmos w=2u l=1u $ 1:1 copy to the preamp tail bias
+xmb3 pbias pbias vdd vdd sg13_lv_pmos w=4u l=1u $ diode for the PMOS tails, L 1 um as they are
 
 * REFERENCE LADDER
 * Equal 2 um units between the taps keep the spacings matched and proportional to vrefp - vrefn.
@@ -27,7 +27,7 @@ xr7d m7 tn7 vss rppd w=2u l=2.77u
 xrbot tn7 vrefn vss rppd w=1u l=18.2u
 
 * VCMQ DECOUPLING
-xcdq vcmq vss cap_cmim w=36.5u l=36.5u
+xcdq vcmq vss cap_cmim w=36.5u l=36.5u $ 2 pF holds vcmq against the summer's p2 charge
 
 * COMPARATORS
 xc1 yp yn tn7 tp7 pl plb d1 pbias vdd vss comparator
