@@ -1,4 +1,4 @@
-int1 DAC gain, settled x1 step between k = 0 and k = 8 with u at vcm
+int1 DAC gain, x1 step between k = 0 and k = 8 with u at vcm, read in the next p1
 
 .include circuits/int1.sp
 .include circuits/int2.sp
@@ -32,11 +32,13 @@ vsel sel_src 0 {vdd*selv}
 rsel sel_src sel 100
 
 * CLOCKS
-* One cycle with p2 held for 2 us, so x1 is read fully settled.
-vp1 p1_src 0 pwl(0 0 1n {vdd} 150n {vdd} 151n 0)
-vp1d p1d_src 0 pwl(0 0 1n {vdd} 153n {vdd} 154n 0)
-vp2 p2_src 0 pwl(0 0 162.8n 0 163.8n {vdd} 2162.8n {vdd} 2163.8n 0)
-vp2d p2d_src 0 pwl(0 0 162.8n 0 163.8n {vdd} 2165.8n {vdd} 2166.8n 0)
+* One cycle at the modulator's timing and the p1 of the next, where x1 is read after the p2d
+* fall, so the turn-off charge of every p2 and p2d switch is in the figure.
+.param tper=325.52e-9
+vp1 p1_src 0 pwl(0 0 1n {vdd} 150n {vdd} 151n 0 {tper} 0 {tper+1e-9} {vdd})
+vp1d p1d_src 0 pwl(0 0 1n {vdd} 153n {vdd} 154n 0 {tper} 0 {tper+1e-9} {vdd})
+vp2 p2_src 0 pwl(0 0 162.8n 0 163.8n {vdd} 313n {vdd} 314n 0)
+vp2d p2d_src 0 pwl(0 0 162.8n 0 163.8n {vdd} 316n {vdd} 317n 0)
 rp1 p1_src p1_in 100
 rp1d p1d_src p1d_in 100
 rp2 p2_src p2_in 100
@@ -70,34 +72,46 @@ cyn yn 0 0.3p
 
 .control
 save v(x1p) v(x1n) v(vrefp) v(vrefn)
+set tstart = 160n
+set tread = 450.52n
+set tlate = 310n
 
 * K = 0
 alterparam selv=0
 reset
-tran 0.1n 2.15u 0 5n
+tran 0.1n 460n 0 1n
 let x1 = v(x1p) - v(x1n)
 let vref = v(vrefp) - v(vrefn)
-meas tran x1_k0 find x1 at=2.15u
-meas tran x1_k0_start find x1 at=160n
-meas tran vref_k0 find vref at=2.15u
+meas tran x1_k0 find x1 at=$tread
+meas tran x1_k0_start find x1 at=$tstart
+meas tran x1_k0_p2 find x1 at=$tlate
 set step_k0 = "$&x1_k0"
+set p2_k0 = "$&x1_k0_p2"
 set start_k0 = "$&x1_k0_start"
 
 * K = 8
 alterparam selv=1
 reset
-tran 0.1n 2.15u 0 5n
+tran 0.1n 460n 0 1n
 let x1 = v(x1p) - v(x1n)
 let vref = v(vrefp) - v(vrefn)
-meas tran x1_k8 find x1 at=2.15u
-meas tran x1_k8_start find x1 at=160n
-meas tran vref_k8 find vref at=2.15u
+meas tran x1_k8 find x1 at=$tread
+meas tran x1_k8_start find x1 at=$tstart
+meas tran x1_k8_p2 find x1 at=$tlate
+meas tran vref_k8 find vref at=$tstart
 
 * The two runs start from the same x1, so its offset drops out of the difference.
 let measured = ($step_k0) - x1_k8 - (($start_k0) - x1_k8_start)
-* ideal step is (Cs/Cf1) 2 Vref with the nominal ratio of one half
+* ideal step is (Cs/Cf1) 2 Vref with the nominal ratio of one half, Vref as the bench sets it
 let ideal = 0.5*2*vref_k8
 let dac_gain_error_pct = abs(measured/ideal - 1)*100
+* the same step late in p2, before any p2 or p2d switch opens: the difference between the two
+* figures is the code-dependent turn-off charge
+let in_p2 = ($p2_k0) - x1_k8_p2 - (($start_k0) - x1_k8_start)
+let p2_error_pct = (in_p2/ideal - 1)*100
+let turn_off_pct = (measured - in_p2)/ideal*100
+echo "p2_error_pct = $&p2_error_pct"
+echo "turn_off_pct = $&turn_off_pct"
 echo "measured $&measured ideal $&ideal"
 echo "dac_gain_error_pct = $&dac_gain_error_pct"
 .endc
