@@ -72,6 +72,11 @@ The whole modulator on transistors, at the typical corner, on a DC input of 0.3 
 
     make modulator VIN_FS=0.3
 
+The command prints the figures of the run, among them `mean_code` (about 5.2 at 0.3) and
+`cpu_s`, and then ends with make's "Error 1". This is expected while the real-number model is not
+built: `signoff sim` exits non-zero because model_agreement, which reads the same bench, has no
+`agreement_pct` yet. The figures above that line are complete.
+
 The tests (the DWA logic's benches build first):
 
     make test
