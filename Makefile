@@ -16,7 +16,7 @@ run_logged = $(1) > $(2) 2>&1 || { cat $(2) >&2; exit 1; }
 
 VIN_FS ?= 0.3
 
-.PHONY: build dwa_cosim dwa_tb dwa_lint test modulator clean
+.PHONY: build dwa_cosim dwa_tb dwa_lint test modulator crossings clean
 
 build: dwa_cosim
 
@@ -59,6 +59,12 @@ test: dwa_cosim
 # one DC input at the typical corner, about half an hour of CPU time
 modulator: dwa_cosim
 	signoff sim signoff/tailorsigma.toml modulator_dc --corner tt --at vin_fs=$(VIN_FS)
+
+# CROSSINGS
+# the shortest bench of each block at the crossings of the ranges, outside CI; the report is
+# build/signoff/crossings/report.json and the table spec/table.md beside it
+crossings: dwa_cosim
+	signoff run crossings/crossings.toml --out $(BUILD)/signoff/crossings
 
 clean:
 	rm -rf $(DWA_BUILD)
