@@ -29,7 +29,10 @@ PHASES = {
     "p2d": (162.8, 316.0),
 }
 EDGE_NS = 1.0
-STEP = "5n"                         # print step and largest time step
+STEP = "5n"                         # print step
+LARGEST_STEP = "20n"
+# time-step breakpoints after each pl edge, in ns
+LATCH_BREAKPOINTS_NS = (0.2, 0.4, 0.8, 1.0)
 
 # SAMPLING
 # integrators and summing node are read late in p1, codes after the latch and logic,
@@ -66,6 +69,21 @@ def clock_lines(vdd):
     return lines
 
 
+def latch_breakpoint_lines(vdd):
+    """Dummy pulse sources whose corners put time points just after each pl edge.
+
+    The kit's PSP has no Newton limiting, so an iteration in a regenerating latch can overshoot
+    to NaN; a time point forced 0.2 to 1 ns into each pl edge keeps the step small there."""
+    first, second, third, fourth = LATCH_BREAKPOINTS_NS
+    lines = []
+    for edge, start_ns in (("rise", PHASES["pl"][0]), ("fall", PHASES["pl"][1])):
+        delay = START + (start_ns + first) * 1e-9
+        lines.append(f"vbreak_{edge} break_{edge} 0 pulse(0 {vdd} {delay:.4e} {second - first:.2f}n "
+                     f"{fourth - third:.2f}n {third - second:.2f}n {PERIOD:.6e})")
+        lines.append(f"rbreak_{edge} break_{edge} 0 1meg")
+    return lines
+
+
 def deck(mode, env, vin_fs, cycles_total, ramp=None):
     vdd, vcm = env["vdd"], env["vcm"]
     vref = env["vrefp"] - env["vrefn"]
@@ -78,9 +96,11 @@ def deck(mode, env, vin_fs, cycles_total, ramp=None):
              f".include {env['netlist']}"]
     lines += [f".include {ROOT / 'circuits' / name}" for name in LEVELS_ABOVE]
     lines += [model.strip(),
-              "* trtol back to its usual 7, which the XSPICE bridges would cut to 1 at seven times the time",
-              "* points; the other tolerances are ngspice's defaults or looser by ten",
-              ".options method=gear reltol=1e-3 xtrtol=7",
+              "* reltol=1e-3 overrides the configuration's 1e-4 on purpose: the 289-cycle runs take about",
+              "* twice the CPU time at 1e-4, and the DC figures move by less than their 256-cycle",
+              "* resolution. trtol goes back to its usual 7, which the XSPICE bridges would cut to 1 at",
+              "* seven times the time points. KLU is the faster solver for this matrix.",
+              ".options method=gear reltol=1e-3 xtrtol=7 klu",
               "* every switch is open at t = 0, so the floating plates need a shunt for the operating point;",
               "* 0.1 fF on every node keeps ngspice from stopping on the latch nodes at the pl edges",
               ".options rshunt=1e12 cshunt=1e-16",
@@ -99,6 +119,7 @@ def deck(mode, env, vin_fs, cycles_total, ramp=None):
               "",
               "* CLOCKS AND CONTROL"]
     lines += clock_lines(vdd)
+    lines += latch_breakpoint_lines(vdd)
     lines += [f"vrst rst_src 0 pwl(0 0 {START / 2:.3e} 0 {START / 2 + 1e-9:.3e} {vdd})",
               "rrst rst_src rst_n 100",
               f"ven en_src 0 {vdd}",
@@ -166,7 +187,7 @@ def conversion(env, vin_fs):
     saved += [f"v(xdut.sel{unit})" for unit in range(8)]
     lines += [".save " + " ".join(saved),
               ".control",
-              f"tran {STEP} {stop:.6e}",
+              f"tran {STEP} {stop:.6e} 0 {LARGEST_STEP}",
               "wrdata record.txt " + " ".join(saved),
               ".endc",
               ".end"]
@@ -190,7 +211,7 @@ def power(env):
     begin = START + first * PERIOD
     lines += [".save i(vdd)",
               ".control",
-              f"tran {STEP} {stop:.6e}",
+              f"tran {STEP} {stop:.6e} 0 {LARGEST_STEP}",
               f"meas tran supply_current avg i(vdd) from={begin:.6e} to={begin + count * PERIOD:.6e}",
               f"let analog_uw = -supply_current * {env['vdd']} * 1e6",
               "echo \"analog_uw = $&analog_uw\"",
@@ -210,7 +231,7 @@ def startup(env):
     lines += [".save @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] "
               + " ".join(f"v(xdut.{node})" for node in outputs),
               ".control",
-              f"tran {STEP} {stop:.6e}",
+              f"tran {STEP} {stop:.6e} 0 {LARGEST_STEP}",
               f"meas tran reference find @n.xdut.xbias.xmn1.nsg13_lv_nmos[ids] at={judged:.6e}",
               "let cm1 = v(xdut.x1p) + v(xdut.x1n)",
               "let cm2 = v(xdut.x2p) + v(xdut.x2n)",

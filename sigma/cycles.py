@@ -102,6 +102,10 @@ def figures(u, x1, x2, summing, code, selections, vref, vin_fs, first, count, gu
     mean_code = k.mean()
     result["mean_code"] = mean_code
     result["error_pct"] = 100 * abs(mean_code / 4 - 1 - vin_fs)
+    # A record of count cycles resolves the mean only to (x1[N] - x1[0]) / (b1 count); adding that
+    # term back leaves the input-referred error of the integrator itself.
+    drift = (x1[first + count] - x1[first]) / (B1 * count)
+    result["end_corrected_pct"] = 100 * abs(v.mean() + drift - u) / vref
     result["x1_rms_mv"] = 1000 * np.std(x1_now)
     result["x2_rms_mv"] = 1000 * np.std(x2_now)
     result["code_changes"] = int(np.count_nonzero(np.diff(k)))

@@ -57,6 +57,29 @@ def test_sign_of_input_matters():
     assert result["error_pct"] == pytest.approx(60, abs=0.6)
 
 
+def test_end_correction_removes_the_record_length_limit():
+    for vin_fs in (-0.5, 0.3, 0.5):
+        result = figures(vin_fs)
+        assert result["end_corrected_pct"] < 1e-9
+
+
+def test_end_correction_sees_an_integrator_gain_error():
+    # x1 integrates 2% too much, so its end state is read as 2% too much input
+    u, x1, x2, summing, code, selections = loop(0.3)
+    x1 = x1 * 1.02
+    plain = cycles.figures(u, x1, x2, summing, code, selections, VREF, 0.3, 32, 256)
+    drift = (x1[288] - x1[32]) / (0.5 * 256)
+    assert plain["end_corrected_pct"] == pytest.approx(100 * abs(drift * 0.02 / 1.02) / VREF, rel=1e-6)
+
+
+def test_end_correction_sign_matters():
+    # an input error of 1% of full scale, once above and once below
+    u, x1, x2, summing, code, selections = loop(0.3)
+    for shift in (0.01, -0.01):
+        result = cycles.figures(u + shift * VREF, x1, x2, summing, code, selections, VREF, 0.3, 32, 256)
+        assert result["end_corrected_pct"] == pytest.approx(1.0, rel=1e-6)
+
+
 # FAULTY LOOPS
 
 def test_doubled_b1_is_seen():
