@@ -1,5 +1,6 @@
 int1 DAC gain, settled x1 step between k = 0 and k = 8 with u at vcm
 
+.include circuits/int1_network.sp
 .include circuits/int1.sp
 .include circuits/int2.sp
 

@@ -1,5 +1,6 @@
 int1 settling, full-scale DAC step in both directions
 
+.include circuits/int1_network.sp
 .include circuits/int1.sp
 .include circuits/int2.sp
 

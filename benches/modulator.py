@@ -17,7 +17,7 @@ PERIOD = 1 / 3.072e6
 START = 20e-9                       # first p1 rise, after reset
 SETTLE_CYCLES = 32
 RECORD_CYCLES = 256
-LEVELS_ABOVE = ["int1.sp", "int2.sp", "quantizer.sp", "dwa_logic.sp", "tailorsigma.sp"]
+LEVELS_ABOVE = ["int1_network.sp", "int1.sp", "int2.sp", "quantizer.sp", "dwa_logic.sp", "tailorsigma.sp"]
 
 # PHASES
 # start and end of each phase in ns from p1 rise
