@@ -1,5 +1,7 @@
 int1 stability, OTA1 differential and common-mode loops in the p1 and p2 networks
 
+.include circuits/int1_network.sp
+
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
 vrp vrp_src 0 {vrefp}
@@ -25,15 +27,17 @@ rin inn_src inn 500
 vsel sel 0 {vdd}
 
 * PHASE GATES
-* Static levels set by alter, with p2 on at the start.
-vg1 p1 0 0
-vg1b p1b 0 {vdd}
-vg1d p1d 0 0
-vg1db p1db 0 {vdd}
-vg2 p2 0 {vdd}
-vg2b p2b 0 0
-vg2d p2d 0 {vdd}
-vg2db p2db 0 0
+* The dc levels hold p2 for the operating point and are set to p1 by alter. The transient ignores
+* them and runs the edge from p2 into p1, with p2 falling at 1 ns, p2d at 4 ns and p1 and p1d
+* rising at 14.5 ns.
+vg1 p1 0 dc 0 pulse(0 {vdd} 14.5n 1n 1n 1 2)
+vg1b p1b 0 dc {vdd} pulse({vdd} 0 14.5n 1n 1n 1 2)
+vg1d p1d 0 dc 0 pulse(0 {vdd} 14.5n 1n 1n 1 2)
+vg1db p1db 0 dc {vdd} pulse({vdd} 0 14.5n 1n 1n 1 2)
+vg2 p2 0 dc {vdd} pulse({vdd} 0 1n 1n 1n 1 2)
+vg2b p2b 0 dc 0 pulse(0 {vdd} 1n 1n 1n 1 2)
+vg2d p2d 0 dc {vdd} pulse({vdd} 0 4n 1n 1n 1 2)
+vg2db p2db 0 dc 0 pulse(0 {vdd} 4n 1n 1n 1 2)
 
 * OTA
 xo gn gp op on cmfb vbload ibias vdd 0 ota1
@@ -52,93 +56,15 @@ vpn gn fbn dc 0 ac 0 180
 ipp 0 gp dc 0 ac 0
 ipn 0 gn dc 0 ac 0 180
 
-* SAMPLING NETWORK
-xdac inp inn vrefp vrefn topp topn sel sel sel sel sel sel sel sel p1d p1db p2d p2db vdd 0 dac
-xmtp1 topp p1 vcmi 0 sg13_lv_nmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xmtn1 topn p1 vcmi 0 sg13_lv_nmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xmtp2 topp p2 fbp 0 sg13_lv_nmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xmtn2 topn p2 fbn 0 sg13_lv_nmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-
-* INTEGRATING CAPACITORS
-xcfp01 fbp x1p cap_cmim w=15.8u l=15.8u
-xcfp02 fbp x1p cap_cmim w=15.8u l=15.8u
-xcfp03 fbp x1p cap_cmim w=15.8u l=15.8u
-xcfp04 fbp x1p cap_cmim w=15.8u l=15.8u
-xcfp05 fbp x1p cap_cmim w=15.8u l=15.8u
-xcfp06 fbp x1p cap_cmim w=15.8u l=15.8u
-xcfp07 fbp x1p cap_cmim w=15.8u l=15.8u
-xcfp08 fbp x1p cap_cmim w=15.8u l=15.8u
-xcfp09 fbp x1p cap_cmim w=15.8u l=15.8u
-xcfp10 fbp x1p cap_cmim w=15.8u l=15.8u
-xcfp11 fbp x1p cap_cmim w=15.8u l=15.8u
-xcfp12 fbp x1p cap_cmim w=15.8u l=15.8u
-xcfp13 fbp x1p cap_cmim w=15.8u l=15.8u
-xcfp14 fbp x1p cap_cmim w=15.8u l=15.8u
-xcfp15 fbp x1p cap_cmim w=15.8u l=15.8u
-xcfp16 fbp x1p cap_cmim w=15.8u l=15.8u
-xcfn01 fbn x1n cap_cmim w=15.8u l=15.8u
-xcfn02 fbn x1n cap_cmim w=15.8u l=15.8u
-xcfn03 fbn x1n cap_cmim w=15.8u l=15.8u
-xcfn04 fbn x1n cap_cmim w=15.8u l=15.8u
-xcfn05 fbn x1n cap_cmim w=15.8u l=15.8u
-xcfn06 fbn x1n cap_cmim w=15.8u l=15.8u
-xcfn07 fbn x1n cap_cmim w=15.8u l=15.8u
-xcfn08 fbn x1n cap_cmim w=15.8u l=15.8u
-xcfn09 fbn x1n cap_cmim w=15.8u l=15.8u
-xcfn10 fbn x1n cap_cmim w=15.8u l=15.8u
-xcfn11 fbn x1n cap_cmim w=15.8u l=15.8u
-xcfn12 fbn x1n cap_cmim w=15.8u l=15.8u
-xcfn13 fbn x1n cap_cmim w=15.8u l=15.8u
-xcfn14 fbn x1n cap_cmim w=15.8u l=15.8u
-xcfn15 fbn x1n cap_cmim w=15.8u l=15.8u
-xcfn16 fbn x1n cap_cmim w=15.8u l=15.8u
-
-* OUTPUT LOAD
-xcl1 x1p x1n cap_cmim w=12.9u l=12.9u
-xcl2 x1p x1n cap_cmim w=12.9u l=12.9u
-
-* P1 LOAD OF INT1
-xcs1 slp sln cap_cmim w=12.9u l=12.9u
-xcs2 slp sln cap_cmim w=12.9u l=12.9u
-xms1n x1p p1 slp 0 sg13_lv_nmos w=10u l=0.5u ng=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xms1p x1p p1b slp vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xms2n x1n p1 sln 0 sg13_lv_nmos w=10u l=0.5u ng=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xms2p x1n p1b sln vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-* rsl1 and rsl2 only give the plates an operating point in p2
-rsl1 slp vcm 1e9
-rsl2 sln vcm 1e9
-
-* CMFB NETWORK
-xccp x1p cmfb cap_cmim w=11.5u l=11.5u
-xccn x1n cmfb cap_cmim w=11.5u l=11.5u
-xcrp crp crb cap_cmim w=8.1u l=8.1u
-xcrn crn crb cap_cmim w=8.1u l=8.1u
-xmc1n x1p p1 crp 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc1p x1p p1b crp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmc2n x1n p1 crn 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc2p x1n p1b crn vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmc3n cmfb p1 crb 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc3p cmfb p1b crb vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmc4n vcm p2 crp 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc4p vcm p2b crp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmc5n vcm p2 crn 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc5p vcm p2b crn vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmc6n vbload p2 crb 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmc6p vbload p2b crb vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* WIRE LOADS
-xcw1 fbp 0 cparasitic c=30f
-xcw2 fbn 0 cparasitic c=30f
-xcw3 x1p 0 cparasitic c=40f
-xcw4 x1n 0 cparasitic c=40f
-xcw5 cmfb 0 cparasitic c=15f
-xcw6 crb 0 cparasitic c=5f
-xcw7 vbload 0 cparasitic c=10f
+* SWITCHED-CAPACITOR NETWORK
+xnetwork inp inn vrefp vrefn vcm vcmi sel sel sel sel sel sel sel sel fbp fbn x1p x1n cmfb vbload
++ p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 int1_network
 
 * P1 LOAD
-* The summer is instantiated with x2 held at vcm. int2 presents its 200 fF input plates, whose top
-* plates sit at vcmi in p1, through rlp and rln (1 ohm in p1, 1 Tohm in p2).
+* The summer and int2's network sample x1 in p1. x2 is held at vcm, and int2's virtual grounds and
+* CMFB nodes, which never reach x1, are tied to vcmi and vcm in place of OTA2.
 xsum inp inn x1p x1n vcm vcm yp yn vcm vcmq p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 summer
+xnext x1p x1n vcmi vcmi vcm vcm vcm vcm vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 int2_network
 vcq vcmq_src 0 0.38
 rcq vcmq_src vcmq 1k
 ccq vcmq 0 10p
@@ -147,31 +73,42 @@ cyn yn 0 0.3p
 * The summing nodes float in p1, so 1 Gohm to vcmq gives them an operating point.
 ryp yp vcmq 1e9
 ryn yn vcmq 1e9
-rlp x1p xlp 1e12
-rln x1n xln 1e12
-xclp vcmi xlp cap_cmim w=11.5u l=11.5u
-xcln vcmi xln cap_cmim w=11.5u l=11.5u
 
 * DC PATHS
-* Each virtual ground sits halfway between its output and vlow through 100 Mohm, which closes the
-* differential loop at DC and puts the inputs near 0.25 V. cmfb gets the level that the SC CMFB
-* settles to, the output CM plus vbload - vcm, through an inductor that is open at every ac point.
-* These resistors are kept low enough that switch leakage at ff_hot cannot move the operating point.
-vlow vlow 0 {0.5 - vcm}
+* Each virtual ground sits halfway between its output and its vlow source through 100 Mohm, which
+* closes the differential loop at DC and puts the inputs near 0.25 V. cmfb gets the level that the
+* SC CMFB settles to, the output CM plus vbload - vcm, through an inductor that is open at every ac
+* point. These resistors are kept low enough that switch leakage at ff_hot cannot move the
+* operating point.
+vlowp vlowp 0 {0.5 - vcm}
+vlown vlown 0 {0.5 - vcm}
 rdcp1 x1p fbp 1e8
-rdcp2 fbp vlow 1e8
+rdcp2 fbp vlowp 1e8
 rdcn1 x1n fbn 1e8
-rdcn2 fbn vlow 1e8
+rdcn2 fbn vlown 1e8
 rsp x1p cms 1e7
 rsn x1n cms 1e7
 vsh cmdc cms dc 0
 lcm cmdc cmfb 1e9
+
+* The p1 load plates float in p2, and at ss_cold the operating point then fails to converge and
+* falls back to a wrong one, so every node gets 1 Tohm to ground.
+.option rshunt=1e12
+
+* P1 EDGE
+* In the transient x1 sits at -75 mV and the p1 load still holds the +75 mV of the previous p1, the
+* largest change that the x1 swing allows. The summer and int2 plates come from vcm.
+.ic v(xnetwork.slp)={vcm + 0.0375} v(xnetwork.sln)={vcm - 0.0375}
 
 .control
 save all
 op
 let vdd_value = v(vdd)
 set vdd_value = "$&vdd_value"
+let low_p = v(vlowp) + 0.0375
+let low_n = v(vlown) - 0.0375
+set low_p = "$&low_p"
+set low_n = "$&low_n"
 let shift = v(vbload) - v(vcm)
 alter vsh dc = $&shift
 
@@ -233,8 +170,6 @@ alter vg2 dc = 0
 alter vg2b dc = $vdd_value
 alter vg2d dc = 0
 alter vg2db dc = $vdd_value
-alter rlp = 1
-alter rln = 1
 alter @vpp[acmag] = 1
 alter @vpn[acmag] = 1
 ac dec 20 100 10g
@@ -282,6 +217,23 @@ set pm_1 = "$&pm_1"
 set cm_pm_1 = "$&cm_pm_1"
 set fc_1 = "$&fc_1"
 
+* P1 EDGE TRANSIENT
+* vlowp and vlown move 75 mV apart, which sets x1 to -75 mV
+alter vlowp dc = $low_p
+alter vlown dc = $low_n
+tran 0.05n 160n
+let x1 = v(x1p) - v(x1n)
+meas tran x1_before find x1 at=14n
+meas tran x1_end find x1 at=160n
+meas tran x1_peak max x1 from=14n to=160n
+meas tran t_peak max_at x1 from=14n to=160n
+meas tran x1_dip min x1 from=$&t_peak to=160n
+let kick_mv = (x1_peak - x1_end)*1e3
+let overshoot_pct = 100*(x1_end - x1_dip)/(x1_peak - x1_end)
+let x1_error = abs(x1 - x1_end)
+meas tran t_settle when x1_error=1m cross=last
+let settle_ns = (t_settle - 14.5e-9)*1e9
+
 * RESULTS
 * gbw_mhz is the p2 crossover divided by its beta of 2/3
 let pm_deg = min($pm_1, $pm_2)
@@ -290,5 +242,8 @@ let gbw_mhz = $fc_2*1.5e-6
 echo "pm_deg = $&pm_deg"
 echo "cm_pm_deg = $&cm_pm_deg"
 echo "gbw_mhz = $&gbw_mhz"
+echo "p1_kick_mv = $&kick_mv"
+echo "p1_overshoot_pct = $&overshoot_pct"
+echo "p1_settle_ns = $&settle_ns"
 .endc
 .end

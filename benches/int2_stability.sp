@@ -1,190 +1,192 @@
-OTA2 differential and common-mode loop gain in the phase-1 and phase-2 networks of int2
+int2 stability, OTA2 differential and common-mode loops in the p1 and p2 networks
 
-.param vcmq=0.375
-.param rsw=3k
-
-* SUPPLY AND REFERENCES
-vsup vdd 0 {vdd}
-vss vss 0 0
-vcms vcm_src 0 {vcm}
-rcm vcm_src vcm 50
-ccm vcm 0 1n
-vqs vcmq 0 {vcmq}
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+vcs vcm_src 0 {vcm}
+rcs vcm_src vcm 50
+ccs vcm 0 1n
 
 * BIAS
-xbias vcm vcmi iba ibb ib_quant vdd vss bias
-rib3 ib_quant 0 20k
+xbias vcm vcmi ib_int1 ibias ib_quant vdd 0 bias
+rint1 ib_int1 0 10k
+rquant ib_quant 0 10k
 
-* PHASE-1 NETWORK
-* Both loops are opened by Middlebrook double injection, at the outputs and at cmfb, and every
-* closed switch is represented by its on-resistance.
-xotaa gna gpa oap oan cfa vbla iba vdd vss ota2
-vzpa xap oap dc 0 ac 0
-vzna xan oan dc 0 ac 0
-izpa 0 oap dc 0 ac 0
-izna 0 oan dc 0 ac 0
-xcfpa gpa xap cap_cmim w=11.5u l=11.5u
-xcfna gna xan cap_cmim w=11.5u l=11.5u
-xcwga gpa 0 cparasitic c=6f
-xcwgb gna 0 cparasitic c=6f
-xcwxp xap 0 cparasitic c=20f
-xcwxn xan 0 cparasitic c=20f
-* summer x2 plate, its summing node carrying the other plates and the comparator inputs
-rsap xap sxp {rsw}
-rsan xan sxn {rsw}
-xc2p ysp sxp cap_cmim w=16.28u l=16.28u
-xc2n ysn sxn cap_cmim w=16.28u l=16.28u
-xcsxp sxp 0 cparasitic c=6f
-xcsxn sxn 0 cparasitic c=6f
-xcysp ysp 0 cap_cmim w=31.5u l=31.5u
-xcysn ysn 0 cap_cmim w=31.5u l=31.5u
-rysp ysp vcmq 1g
-rysn ysn vcmq 1g
-* sense capacitors alone, the refresh capacitors are being charged in p1
-xcmpa xap ska cap_cmim w=8.2u l=8.2u
-xcmna xan ska cap_cmim w=8.2u l=8.2u
-xcwsa ska 0 cparasitic c=3f
-vzca cfa ska dc 0 ac 0
-izca 0 ska dc 0 ac 0
+* PHASE GATES
+* static levels set by alter, with p2 on at the start
+vg1 p1 0 0
+vg1b p1b 0 {vdd}
+vg1d p1d 0 0
+vg1db p1db 0 {vdd}
+vg2 p2 0 {vdd}
+vg2b p2b 0 0
+vg2d p2d 0 {vdd}
+vg2db p2db 0 0
 
-* PHASE-2 NETWORK
-xotab gnb gpb obp obn cfb vblb ibb vdd vss ota2
-vzpb xbp obp dc 0 ac 0
-vznb xbn obn dc 0 ac 0
-izpb 0 obp dc 0 ac 0
-iznb 0 obn dc 0 ac 0
-xcfpb gpb xbp cap_cmim w=11.5u l=11.5u
-xcfnb gnb xbn cap_cmim w=11.5u l=11.5u
-xcwgc gpb 0 cparasitic c=6f
-xcwgd gnb 0 cparasitic c=6f
-xcwyp xbp 0 cparasitic c=20f
-xcwyn xbn 0 cparasitic c=20f
-* Cs2 from the virtual ground to vcm
-rtsp gpb tsp {rsw}
-rtsn gnb tsn {rsw}
-xcsp tsp bsp cap_cmim w=11.5u l=11.5u
-xcsn tsn bsn cap_cmim w=11.5u l=11.5u
-rbsp bsp vcm {rsw}
-rbsn bsn vcm {rsw}
-xcwtp tsp 0 cparasitic c=3f
-xcwtn tsn 0 cparasitic c=3f
-* sense and refresh capacitors in parallel
-xcmpb xbp skb cap_cmim w=8.2u l=8.2u
-xcmnb xbn skb cap_cmim w=8.2u l=8.2u
-rrop xbp rop {rsw}
-rron xbn ron {rsw}
-xcrp rop ric cap_cmim w=5.8u l=5.8u
-xcrn ron ric cap_cmim w=5.8u l=5.8u
-rric ric skb {rsw}
-xcwsb skb 0 cparasitic c=3f
-vzcb cfb skb dc 0 ac 0
-izcb 0 skb dc 0 ac 0
+* OTA
+xo gn gp op on cmfb vbload ibias vdd 0 ota2
 
-* DC OPERATING POINT
-* The capacitive networks leave gp, gn and cmfb without a DC path, so 1 Gohm paths set the charge
-* state that the switched circuit holds. They keep the inputs 0.35 V below their outputs and cmfb
-* at vbload plus the output common-mode error, and act far below the loop crossover.
-vlpa xap gdpa dc 0.35
-vlna xan gdna dc 0.35
-rdpa gdpa gpa 1g
-rdna gdna gna 1g
-vlpb xbp gdpb dc 0.35
-vlnb xbn gdnb dc 0.35
-rdpb gdpb gpb 1g
-rdnb gdnb gnb 1g
-bsa sda 0 v = 0.5 * (v(xap) + v(xan)) + v(vbla) - {vcm}
-rsa sda ska 1g
-bsb sdb 0 v = 0.5 * (v(xbp) + v(xbn)) + v(vblb) - {vcm}
-rsb sdb skb 1g
+* COMMON-MODE PROBE
+vpop x2p op dc 0 ac 0
+vpon x2n on dc 0 ac 0
+ipop 0 x2p dc 0 ac 0
+ipon 0 x2n dc 0 ac 0
+
+* DIFFERENTIAL PROBE
+vpp gp fbp dc 0 ac 0
+vpn gn fbn dc 0 ac 0 180
+ipp 0 gp dc 0 ac 0
+ipn 0 gn dc 0 ac 0 180
+
+* SWITCHED-CAPACITOR NETWORK
+* x1 comes from OTA1, whose output is a low impedance at these frequencies, so vcm stands in for it.
+xnetwork vcm vcm fbp fbn x2p x2n cmfb vbload vcm vcmi p1 p1b p1d p1db p2 p2b p2d p2db vdd 0
++ int2_network
+
+* P1 LOAD
+* The summer samples x2 in p1, with u and x1 at vcm.
+xsum vcm vcm vcm vcm x2p x2n yp yn vcm vcmq p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 summer
+vcq vcmq_src 0 0.38
+rcq vcmq_src vcmq 1k
+ccq vcmq 0 10p
+cyp yp 0 0.3p
+cyn yn 0 0.3p
+* The summing nodes float in p1, so 1 Gohm to vcmq gives them an operating point.
+ryp yp vcmq 1e9
+ryn yn vcmq 1e9
+
+* DC PATHS
+* Each virtual ground is fed from the midpoint of 100 Mohm between its output and vlow, which closes
+* the differential loop at DC and puts the inputs near 0.25 V. The feed is an inductor, because
+* 100 Mohm on the 200 fF Cf2 would still act at 1 kHz. cmfb gets the level that the SC CMFB settles
+* to, the output CM plus vbload - vcm, through another inductor. Every inductor is open at the ac
+* points.
+vlow vlow 0 {0.5 - vcm}
+rdcp1 x2p dcp 1e8
+rdcp2 dcp vlow 1e8
+ldcp dcp fbp 1e9
+rdcn1 x2n dcn 1e8
+rdcn2 dcn vlow 1e8
+ldcn dcn fbn 1e9
+rsp x2p cms 1e7
+rsn x2n cms 1e7
+vsh cmdc cms dc 0
+lcm cmdc cmfb 1e9
 
 .control
-set units = degrees
-let pm = vector(4)
-let crossed = vector(4)
-let fc = vector(4)
-let lowf = vector(4)
+save all
+op
+let vdd_value = v(vdd)
+set vdd_value = "$&vdd_value"
+let shift = v(vbload) - v(vcm)
+alter vsh dc = $&shift
 
-* DIFFERENTIAL LOOP
-alter vzpa acmag=1
-alter vzna acmag=-1
-alter vzpb acmag=1
-alter vznb acmag=-1
-ac dec 40 1k 10g
-let gainmag = mag((v(oap) - v(oan)) / (v(gna) - v(gpa)))
-meas ac fu when gainmag=1 fall=1
-let gbw = fu / 1e6
-alter vzpa acmag=0
-alter vzna acmag=0
-alter vzpb acmag=0
-alter vznb acmag=0
-alter izpa acmag=1
-alter izna acmag=-1
-alter izpb acmag=1
-alter iznb acmag=-1
-ac dec 40 1k 10g
-let tva = -(ac1.v(oap) - ac1.v(oan)) / (ac1.v(xap) - ac1.v(xan))
-let tvb = -(ac1.v(obp) - ac1.v(obn)) / (ac1.v(xbp) - ac1.v(xbn))
-let tia = -(1 + i(vzpa)) / i(vzpa)
-let tib = -(1 + i(vzpb)) / i(vzpb)
-let loop0 = (tva * tia - 1) / (tva + tia + 2)
-let loop1 = (tvb * tib - 1) / (tvb + tib + 2)
-alter izpa acmag=0
-alter izna acmag=0
-alter izpb acmag=0
-alter iznb acmag=0
+* P2 NETWORK
+* Each loop gain comes from Tian's double injection, one voltage run and one current run per probe.
+alter @vpp[acmag] = 1
+alter @vpn[acmag] = 1
+ac dec 20 100 10g
+let ad = (i(vpp) - i(vpn))/2
+let bd = (v(gp) - v(gn))/2
+alter @vpp[acmag] = 0
+alter @vpn[acmag] = 0
+alter @ipp[acmag] = 1
+alter @ipn[acmag] = 1
+ac dec 20 100 10g
+let cd = (i(vpp) - i(vpn))/2
+let dd = (v(gp) - v(gn))/2
+alter @ipp[acmag] = 0
+alter @ipn[acmag] = 0
+alter @vpop[acmag] = 1
+alter @vpon[acmag] = 1
+ac dec 20 100 10g
+let ac = (i(vpop) + i(vpon))/2
+let bc = (v(x2p) + v(x2n))/2
+alter @vpop[acmag] = 0
+alter @vpon[acmag] = 0
+alter @ipop[acmag] = 1
+alter @ipon[acmag] = 1
+ac dec 20 100 10g
+let cc = (i(vpop) + i(vpon))/2
+let dc = (v(x2p) + v(x2n))/2
+alter @ipop[acmag] = 0
+alter @ipon[acmag] = 0
+let td = -1/(1 - 1/(2*(ac1.ad*ac2.dd - ac1.bd*ac2.cd) + ac1.bd + ac2.cd))
+let tc = -1/(1 - 1/(2*(ac3.ac*ac4.dc - ac3.bc*ac4.cc) + ac3.bc + ac4.cc))
+let td_mag = mag(td)
+let td_ph = cph(td)*180/pi
+let tc_mag = mag(tc)
+let tc_ph = cph(tc)*180/pi
+meas ac fc_2 when td_mag=1 fall=1
+meas ac ph_2 find td_ph at=fc_2
+meas ac fcm_2 when tc_mag=1 fall=1
+meas ac phcm_2 find tc_ph at=fcm_2
+meas ac t0_2 find td_mag at=1k
+meas ac tc0_2 find tc_mag at=1k
+let pm_2 = 180 + ph_2
+let cm_pm_2 = 180 + phcm_2
+echo "p2 network: crossover $&fc_2 Hz, margin $&pm_2 deg, loop gain at 1 kHz $&t0_2; cm crossover $&fcm_2 Hz, margin $&cm_pm_2 deg"
+set pm_2 = "$&pm_2"
+set cm_pm_2 = "$&cm_pm_2"
 
-* COMMON-MODE LOOP
-alter vzca acmag=1
-alter vzcb acmag=1
-ac dec 40 1k 10g
-alter vzca acmag=0
-alter vzcb acmag=0
-alter izca acmag=1
-alter izcb acmag=1
-ac dec 40 1k 10g
-let tvca = -ac3.v(ska) / ac3.v(cfa)
-let tvcb = -ac3.v(skb) / ac3.v(cfb)
-let tica = -(1 + i(vzca)) / i(vzca)
-let ticb = -(1 + i(vzcb)) / i(vzcb)
-let loop2 = (tvca * tica - 1) / (tvca + tica + 2)
-let loop3 = (tvcb * ticb - 1) / (tvcb + ticb + 2)
-let loop0 = ac2.loop0
-let loop1 = ac2.loop1
+* P1 NETWORK
+alter vg1 dc = $vdd_value
+alter vg1b dc = 0
+alter vg1d dc = $vdd_value
+alter vg1db dc = 0
+alter vg2 dc = 0
+alter vg2b dc = $vdd_value
+alter vg2d dc = 0
+alter vg2db dc = $vdd_value
+alter @vpp[acmag] = 1
+alter @vpn[acmag] = 1
+ac dec 20 100 10g
+let ad = (i(vpp) - i(vpn))/2
+let bd = (v(gp) - v(gn))/2
+alter @vpp[acmag] = 0
+alter @vpn[acmag] = 0
+alter @ipp[acmag] = 1
+alter @ipn[acmag] = 1
+ac dec 20 100 10g
+let cd = (i(vpp) - i(vpn))/2
+let dd = (v(gp) - v(gn))/2
+alter @ipp[acmag] = 0
+alter @ipn[acmag] = 0
+alter @vpop[acmag] = 1
+alter @vpon[acmag] = 1
+ac dec 20 100 10g
+let ac = (i(vpop) + i(vpon))/2
+let bc = (v(x2p) + v(x2n))/2
+alter @vpop[acmag] = 0
+alter @vpon[acmag] = 0
+alter @ipop[acmag] = 1
+alter @ipon[acmag] = 1
+ac dec 20 100 10g
+let cc = (i(vpop) + i(vpon))/2
+let dc = (v(x2p) + v(x2n))/2
+alter @ipop[acmag] = 0
+alter @ipon[acmag] = 0
+let td = -1/(1 - 1/(2*(ac5.ad*ac6.dd - ac5.bd*ac6.cd) + ac5.bd + ac6.cd))
+let tc = -1/(1 - 1/(2*(ac7.ac*ac8.dc - ac7.bc*ac8.cc) + ac7.bc + ac8.cc))
+let td_mag = mag(td)
+let td_ph = cph(td)*180/pi
+let tc_mag = mag(tc)
+let tc_ph = cph(tc)*180/pi
+meas ac fc_1 when td_mag=1 fall=1
+meas ac ph_1 find td_ph at=fc_1
+meas ac fcm_1 when tc_mag=1 fall=1
+meas ac phcm_1 find tc_ph at=fcm_1
+meas ac t0_1 find td_mag at=1k
+meas ac tc0_1 find tc_mag at=1k
+let pm_1 = 180 + ph_1
+let cm_pm_1 = 180 + phcm_1
+echo "p1 network: crossover $&fc_1 Hz, margin $&pm_1 deg, loop gain at 1 kHz $&t0_1; cm crossover $&fcm_1 Hz, margin $&cm_pm_1 deg"
+set pm_1 = "$&pm_1"
+set cm_pm_1 = "$&cm_pm_1"
 
-* PHASE MARGINS
-foreach n 0 1 2 3
-  let lmag = mag(loop$n)
-  let lph = cph(loop$n)
-  let fcross = 0
-  meas ac fcross when lmag=1 fall=1
-  let crossed[$n] = fcross gt 0
-  meas ac phcross find lph at=fcross
-  meas ac lmag0 find lmag at=1k
-  let pm[$n] = 180 + phcross
-  let fc[$n] = fcross / 1e6
-  let lowf[$n] = 20 * log10(lmag0)
-end
-let pmdm = min(pm[0], pm[1])
-let pmcm = min(pm[2], pm[3])
-let gbw = ac1.gbw
-
-* FIGURES
-* a loop that never crosses unity gain leaves its margin unprinted
-if crossed[0] * crossed[1] gt 0
-  echo "pm_deg = $&pmdm"
-end
-if crossed[2] * crossed[3] gt 0
-  echo "cm_pm_deg = $&pmcm"
-end
-echo "gbw_mhz = $&gbw"
-foreach n 0 1 2 3
-  let x = pm[$n]
-  let y = fc[$n]
-  let z = lowf[$n]
-  echo pm_loop{$n}_deg = $&x
-  echo fc_loop{$n}_mhz = $&y
-  echo gain_loop{$n}_db = $&z
-end
+* RESULTS
+let pm_deg = min($pm_1, $pm_2)
+let cm_pm_deg = min($cm_pm_1, $cm_pm_2)
+echo "pm_deg = $&pm_deg"
+echo "cm_pm_deg = $&cm_pm_deg"
 .endc
-
 .end

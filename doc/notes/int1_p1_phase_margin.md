@@ -20,3 +20,5 @@ With the summer and int2 loads of the current tree the final schematic gives:
 | ff_hot | 68.8 | 87.9 | 51.5 | 49.9 | 34.3 |
 
 Each row is from `signoff sim signoff/tailorsigma.toml int1_stability --corner CORNER` on the schematic.
+
+These runs stood in for int2's input plates with 1 ohm and 200 fF. The figures with int2's own network are in stability_benches_on_cells.md.
