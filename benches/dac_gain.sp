@@ -1,5 +1,6 @@
 int1 DAC and input gain, x1 steps of one cycle read in the next p1
 
+.include circuits/int1_network.sp
 .include circuits/int1.sp
 .include circuits/int2.sp
 
