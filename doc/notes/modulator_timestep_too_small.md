@@ -17,3 +17,27 @@ after 18 to 110 cycles, and a second attempt with a 4 ns step stopped as well at
 so the bench runs each deck once and the ff_hot rows are listed in `signoff/pending`. The start-up
 bench stops the same way at ff_hot after 6 us. The cause at ff_hot is not found yet; cshunt=1e-15,
 maxord=2, trtol=1 and trapezoidal integration did not remove it in a reduced set of runs.
+
+## Cause and fix at ff_hot
+
+The stop is a Newton overshoot in the comparators' SR hold (xms1 to xms8) a fraction of a
+nanosecond into a pl edge. The kit's PSP model, compiled through OSDI, has no Newton limiting, so an
+iteration can run a node to 1e7 V and more, PSP then returns NaN, and ngspice retries every smaller
+step from that non-finite solution until it gives up with "cause unrecorded".
+
+The whole-modulator decks now force time points 0.2, 0.4, 0.8 and 1.0 ns after each pl edge, with
+two dummy pulse sources loaded by 1 Mohm whose corners sit there (`latch_breakpoint_lines` in
+`benches/modulator.py`, from the bench's own pl timing). The solution is then close enough at each
+latch step for Newton to converge. The decks also use KLU and a 20 ns largest step, which cut the
+CPU time, and keep reltol=1e-3, which overrides the configuration's 1e-4.
+
+With that deck, on the schematic with junction areas from the kit's wrapper:
+- modulator_dc at ff_hot, vin_fs = 0.3, ran all 289 cycles (1568 CPU s, error_pct 0.176);
+- startup at ff_hot finished (7.50 uA, 7.0 mV, 337 CPU s);
+- modulator_dc at tt, vin_fs = 0.3, ran all 289 cycles (1488 CPU s, about 298 time points a
+  cycle, error_pct 0.176).
+
+The same tt deck with the breakpoints but without KLU and with a 5 ns largest step stopped at
+64.3 us, and the deck as it was before both changes stopped at 0.49 us. The breakpoints alone are
+therefore not a complete remedy, and the time grid still matters. The full sign-off run is the
+record of every corner and point (README).
