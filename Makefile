@@ -6,6 +6,8 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 NGSPICE ?= ngspice
 PYTHON ?= python3
+# the Python that has KLayout's pya module and loads the kit's PCells
+PYTHON_EXE ?= python3
 
 DWA_RTL := rtl/dwa.sv
 DWA_TB := tests/dwa/dwa_tb.sv
@@ -16,9 +18,9 @@ run_logged = $(1) > $(2) 2>&1 || { cat $(2) >&2; exit 1; }
 
 VIN_FS ?= 0.3
 
-.PHONY: build dwa_cosim dwa_tb dwa_lint test modulator clean
+.PHONY: build dwa_cosim dwa_tb dwa_lint test modulator layout layout_png clean
 
-build: dwa_cosim
+build: dwa_cosim layout
 
 # LOGIC
 dwa_cosim: $(DWA_BUILD)/dwa.so
@@ -51,6 +53,20 @@ dwa_tb: dwa_lint $(DWA_BUILD)/tb/Vdwa_tb $(DWA_BUILD)/reset_tb.vvp
 	@$(call run_logged,$(VVP) -n $(DWA_BUILD)/reset_tb.vvp,$(DWA_BUILD)/reset_tb_run.log)
 	@grep -h '^[a-z_]* = ' $(DWA_BUILD)/tb_run.log $(DWA_BUILD)/reset_tb_run.log
 
+# LAYOUT
+# int1 drawn from circuits/*.sp by the kit's PCells; signoff/int1.toml checks it
+INT1_GDS := $(BUILD)/gds/int1.gds
+
+layout: $(INT1_GDS)
+
+$(INT1_GDS): scripts/layout_int1.py $(wildcard circuits/*.sp)
+	@mkdir -p $(dir $@)
+	@$(call run_logged,$(PYTHON_EXE) scripts/layout_int1.py -o $@,$(BUILD)/gds/int1.log)
+
+# the committed picture of the layout
+layout_png: $(INT1_GDS)
+	@$(call run_logged,$(PYTHON_EXE) scripts/layout_int1.py -o $(INT1_GDS) --png doc/img/int1_layout.png,$(BUILD)/gds/int1_png.log)
+
 # TESTS
 test: dwa_cosim
 	$(PYTHON) -m pytest -q tests
@@ -61,4 +77,4 @@ modulator: dwa_cosim
 	signoff sim signoff/tailorsigma.toml modulator_dc --corner tt --at vin_fs=$(VIN_FS)
 
 clean:
-	rm -rf $(DWA_BUILD)
+	rm -rf $(DWA_BUILD) $(BUILD)/gds

@@ -155,11 +155,15 @@ L = {'Activ': (1, 0), 'GatPoly': (5, 0), 'Cont': (6, 0), 'Metal1': (8, 0), 'NWel
 
 STUB = 0.26            # Metal2 stub width
 TRACK = 0.26           # Metal3 track and Metal4 trunk width
-PITCH = 0.5            # track and trunk pitch
+# Pitches are wider than the rules need: the long parallel tracks of int1's virtual grounds, top
+# plates and outputs set its settling through their coupling.
+PITCH = 0.8            # Metal3 track pitch in a transistor row's channel
+CAP_PITCH = 1.5        # Metal3 track pitch under a capacitor row
+TRUNK_PITCH = 1.0      # Metal4 trunk pitch
 VIA = 0.19             # Via1..Via4
 TV1 = 0.42             # TopVia1
 M5T = 0.70             # Metal5 track width
-M5P = 1.0              # Metal5 track pitch
+M5P = 2.5              # Metal5 track pitch
 TM1W = 1.64            # TopMetal1 tab width
 GATE_DX = 0.5          # gate contact left of the active
 DEV_LEFT = 0.9         # room left of a device's active
@@ -312,6 +316,10 @@ def order_devices(devices):
                 devs += ordered([d for d in units[unit] if d.kind == kind],
                                 ORDER[('dac_unit', kind)])
             rows.append((kind, 'dac', devs))
+    # bottom to top: the DAC units, the switches, the OTA, so that the nets that reach the
+    # capacitors above (virtual grounds, top plates, outputs) run short
+    rank = {'dac': 0, 'sw': 1, 'ota': 2}
+    rows.sort(key=lambda r: rank[r[1]])
     # wrap long rows
     out = []
     for kind, region, devs in rows:
@@ -443,7 +451,16 @@ def cc_array(caps, columns):
     return place, rows, cols
 
 
-def draw_cap_row(dr, pc, caps, x0, y_base, pitch_x=None):
+def pn_order(nets, gnd):
+    """Tracks in an order that keeps the two halves of a differential pair apart: the p members,
+    the rest with the ground last, then the n members in mirror order."""
+    p = sorted(n for n in nets if n.endswith('p') and n[:-1] + 'n' in nets)
+    n = sorted((n for n in nets if n.endswith('n') and n[:-1] + 'p' in nets), reverse=True)
+    mid = [x for x in nets if x not in p and x not in n and x != gnd]
+    return p + mid + ([gnd] if gnd in nets else []) + n
+
+
+def draw_cap_row(dr, pc, caps, x0, y_base, gnd, pitch_x=None):
     """Caps side by side above a channel. caps: [(Device or None for a dummy, size, top, bot)].
 
     y_base is where the channel starts (the top of what lies below). Returns (top y, channel)."""
@@ -455,18 +472,20 @@ def draw_cap_row(dr, pc, caps, x0, y_base, pitch_x=None):
             nets5.append(top)
         if bot not in nets3:
             nets3.append(bot)
-    # channel: from the bottom plates downwards, stub zone, then tracks
+    nets5, nets3 = pn_order(nets5, gnd), pn_order(nets3, gnd)
+    # channel, from the bottom plates down: the Metal5 stubs, the Metal3 tracks of the bottom
+    # plates, then the Metal5 tracks of the top plates, apart so that the two don't overlap
     n5, n3 = len(nets5), len(nets3)
-    depth5 = 0.6 + 0.8 + 0.65 + M5T / 2 + (n5 - 1) * M5P + 1.33
-    depth3 = 0.6 + 1.2 + (n3 - 1) * PITCH + 0.6
-    depth = max(depth5, depth3)
+    below3 = 1.2 + (n3 - 1) * CAP_PITCH           # lowest Metal3 track under the plates
+    first5 = max(below3 + 1.2, 0.8 + 0.65 + M5T / 2)
+    depth = 0.6 + first5 + (n5 - 1) * M5P + 1.33
     size_max = max(s for _, s, _, _ in caps)
     cy = y_base + depth             # MIM bottom
     plate_bot = cy - 0.6
     for i, net in enumerate(nets5):
-        ch.y5[net] = plate_bot - 0.8 - 0.65 - M5T / 2 - i * M5P
+        ch.y5[net] = plate_bot - first5 - i * M5P
     for i, net in enumerate(nets3):
-        ch.y3[net] = plate_bot - 1.2 - i * PITCH
+        ch.y3[net] = plate_bot - 1.2 - i * CAP_PITCH
     x = x0
     for dev, size, top, bot in caps:
         cell = pc.get('cmim', {'w': um(size), 'l': um(size)})
@@ -543,6 +562,7 @@ def build(cell_name, out_gds, png=None):
         for _, _, net in sorted(stubs):
             if net not in nets:
                 nets.append(net)
+        nets = pn_order(nets, gnd)
         base = y0 + htop + 0.6
         for i, net in enumerate(nets):
             ch.y3[net] = base + 0.2 + i * PITCH
@@ -558,7 +578,7 @@ def build(cell_name, out_gds, png=None):
     # other capacitors, in one row
     if others:
         caps = [(d, d.w, d.nets[0], d.nets[1]) for d in others]
-        ytop, ch, right = draw_cap_row(dr, pc, caps, x_start, y)
+        ytop, ch, right = draw_cap_row(dr, pc, caps, x_start, y, gnd)
         channels.append(ch)
         width = max(width, right)
         y = ytop + 0.65
@@ -574,7 +594,7 @@ def build(cell_name, out_gds, png=None):
                     caps.append((None, UNIT_CAP, gnd, gnd))
                 else:
                     caps.append((d, UNIT_CAP, d.nets[0], d.nets[1]))
-            ytop, ch, right = draw_cap_row(dr, pc, caps, x_start, y, pitch)
+            ytop, ch, right = draw_cap_row(dr, pc, caps, x_start, y, gnd, pitch)
             channels.append(ch)
             width = max(width, right)
             y = ytop + 0.65
@@ -589,11 +609,42 @@ def build(cell_name, out_gds, png=None):
     missing = [p for p in ports if p not in seen]
     if missing:
         print('note: ports with no device: %s' % ' '.join(missing))
-    ntr = len(trunk_nets)
-    shift = ntr * PITCH + 2.0
+    # Trunks whose spans don't meet share a column (left-edge packing, ports first in their order).
+    span = {}
+    for net in trunk_nets:
+        ys = [ch.y3[net] for ch in channels if net in ch.m3]
+        ys += [ch.y5[net] for ch in channels if net in ch.m5]
+        if not ys:              # a port that no device uses: a labelled piece of trunk
+            ys = [0.0]
+        lo, hi = min(ys) - 0.155, max(ys) + 0.155
+        if hi - lo < 0.8:       # Metal4 area
+            lo, hi = (lo + hi) / 2 - 0.4, (lo + hi) / 2 + 0.4
+        span[net] = (lo, hi)
+    column_end = []
+    column_of = {}
+    # p members of pairs, the other nets, then n members, each group in columns of its own
+    tset = set(trunk_nets)
+    group = {n: 0 if n.endswith('p') and n[:-1] + 'n' in tset else
+             2 if n.endswith('n') and n[:-1] + 'p' in tset else 1 for n in trunk_nets}
+    first_col = 0
+    for net in sorted(trunk_nets, key=lambda n: (group[n], span[n][0])):
+        lo, hi = span[net]
+        if column_of and group[net] != group[prev]:
+            first_col = len(column_end)
+        prev = net
+        for i, end in enumerate(column_end[first_col:], first_col):
+            if end + 1.0 < lo:
+                column_of[net] = i
+                column_end[i] = hi
+                break
+        else:
+            column_of[net] = len(column_end)
+            column_end.append(hi)
+    ntr = len(column_end)
+    shift = ntr * TRUNK_PITCH + 2.0
     # move everything drawn so far right, clear of the trunk zone
     top.transform(pya.DTrans(shift, 0.0))
-    trunk_x = {n: 0.5 + i * PITCH for i, n in enumerate(trunk_nets)}
+    trunk_x = {n: 0.5 + column_of[n] * TRUNK_PITCH for n in trunk_nets}
 
     for ch in channels:
         for net, xs in ch.m3.items():
@@ -618,28 +669,19 @@ def build(cell_name, out_gds, png=None):
                 lo = min(lo, tx - 0.35)
             dr.box('Metal5', lo, yy - M5T / 2, hi, yy + M5T / 2)
     for net in trunk_nets:
-        ys = []
-        for ch in channels:
-            if net in ch.y3 and net in ch.m3:
-                ys.append(ch.y3[net])
-            if net in ch.y5 and net in ch.m5:
-                ys.append(ch.y5[net])
         tx = trunk_x[net]
-        if not ys:              # a port that no device uses: a labelled piece of trunk
-            ys = [0.0]
-        lo, hi = min(ys) - 0.155, max(ys) + 0.155
-        if hi - lo < 0.8:       # Metal4 area
-            lo, hi = (lo + hi) / 2 - 0.4, (lo + hi) / 2 + 0.4
+        lo, hi = span[net]
         dr.box('Metal4', tx - TRACK / 2, lo, tx + TRACK / 2, hi)
         if net in ports:
-            dr.text('Metal4', tx, (min(ys) + max(ys)) / 2, net)
+            dr.text('Metal4', tx, (lo + hi) / 2, net)
 
     os.makedirs(os.path.dirname(os.path.abspath(out_gds)), exist_ok=True)
     layout.write(out_gds)
     bb = top.dbbox()
-    print('%s: %d transistors, %d capacitors (%d in the array), %d trunks, %.1f x %.1f um -> %s'
+    print('%s: %d transistors, %d capacitors (%d in the array), %d trunks in %d columns, '
+          '%.1f x %.1f um -> %s'
           % (cell_name, sum(d.kind != 'cap' for d in devices), sum(d.kind == 'cap' for d in devices),
-             len(units), ntr, bb.width(), bb.height(), out_gds))
+             len(units), len(trunk_nets), ntr, bb.width(), bb.height(), out_gds))
     if png:
         write_png(pya, out_gds, png)
 
