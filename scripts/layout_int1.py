@@ -609,7 +609,7 @@ def build(cell_name, out_gds, png=None):
     missing = [p for p in ports if p not in seen]
     if missing:
         print('note: ports with no device: %s' % ' '.join(missing))
-    # Trunks whose spans don't meet share a column (left-edge packing, ports first in their order).
+    # Trunks whose spans don't meet share a column.
     span = {}
     for net in trunk_nets:
         ys = [ch.y3[net] for ch in channels if net in ch.m3]
@@ -620,31 +620,52 @@ def build(cell_name, out_gds, png=None):
         if hi - lo < 0.8:       # Metal4 area
             lo, hi = (lo + hi) / 2 - 0.4, (lo + hi) / 2 + 0.4
         span[net] = (lo, hi)
-    column_end = []
+    # Packed from the top down, the columns counted from the drawing leftwards: the nets that
+    # reach the capacitor array, which lies highest, get the columns nearest to it and run short.
+    column_end = []     # lowest point taken in each column
+    column_nets = []    # the nets in each column
     column_of = {}
-    # p members of pairs, the other nets, then n members, each group in columns of its own
     tset = set(trunk_nets)
-    group = {n: 0 if n.endswith('p') and n[:-1] + 'n' in tset else
-             2 if n.endswith('n') and n[:-1] + 'p' in tset else 1 for n in trunk_nets}
-    first_col = 0
-    for net in sorted(trunk_nets, key=lambda n: (group[n], span[n][0])):
+
+    def side(n):
+        """+1 for the p half of a differential pair, -1 for the n half, 0 for any other net."""
+        if n.endswith('p') and n[:-1] + 'n' in tset:
+            return 1
+        if n.endswith('n') and n[:-1] + 'p' in tset:
+            return -1
+        return 0
+
+    def clash(net, i):
+        """An opposite half beside column i, over the same heights."""
         lo, hi = span[net]
-        if column_of and group[net] != group[prev]:
-            first_col = len(column_end)
-        prev = net
-        for i, end in enumerate(column_end[first_col:], first_col):
-            if end + 1.0 < lo:
-                column_of[net] = i
-                column_end[i] = hi
+        for j in (i - 1, i + 1):
+            for other in column_nets[j] if 0 <= j < len(column_nets) else ():
+                olo, ohi = span[other]
+                if side(net) * side(other) < 0 and olo < hi + 1.0 and lo < ohi + 1.0:
+                    return True
+        return False
+
+    for net in sorted(trunk_nets, key=lambda n: (-span[n][1], n)):
+        lo, hi = span[net]
+        for i, end in enumerate(column_end):
+            if hi + 1.0 < end and not clash(net, i):
                 break
         else:
-            column_of[net] = len(column_end)
-            column_end.append(hi)
+            i = len(column_end)
+            if clash(net, i):       # a free column between the halves
+                column_end.append(1e9)
+                column_nets.append([])
+                i += 1
+            column_end.append(1e9)
+            column_nets.append([])
+        column_of[net] = i
+        column_end[i] = lo
+        column_nets[i].append(net)
     ntr = len(column_end)
     shift = ntr * TRUNK_PITCH + 2.0
     # move everything drawn so far right, clear of the trunk zone
     top.transform(pya.DTrans(shift, 0.0))
-    trunk_x = {n: 0.5 + column_of[n] * TRUNK_PITCH for n in trunk_nets}
+    trunk_x = {n: 0.5 + (ntr - 1 - column_of[n]) * TRUNK_PITCH for n in trunk_nets}
 
     for ch in channels:
         for net, xs in ch.m3.items():
