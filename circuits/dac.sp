@@ -42,14 +42,6 @@ xmsnp vrefn hib botn vdd sg13_lv_pmos w=1u l=0.13u
 xmspn vrefp lo botn vss sg13_lv_nmos w=1u l=0.13u
 xmspp vrefp lob botn vdd sg13_lv_pmos w=4u l=0.13u
 xcn topn botn cap_cmim w=15.8u l=15.8u
-
-* WIRE LOADS
-xcw1 botp vss cparasitic c=5f
-xcw2 botn vss cparasitic c=5f
-xcw3 hi vss cparasitic c=3f
-xcw4 hib vss cparasitic c=3f
-xcw5 lo vss cparasitic c=3f
-xcw6 lob vss cparasitic c=3f
 .ends dac_unit
 
 * DAC ARRAY
@@ -62,12 +54,4 @@ xu4 inp inn vrefp vrefn topp topn sel4 p1d p1db p2d p2db vdd vss dac_unit
 xu5 inp inn vrefp vrefn topp topn sel5 p1d p1db p2d p2db vdd vss dac_unit
 xu6 inp inn vrefp vrefn topp topn sel6 p1d p1db p2d p2db vdd vss dac_unit
 xu7 inp inn vrefp vrefn topp topn sel7 p1d p1db p2d p2db vdd vss dac_unit
-
-* WIRE LOADS
-xcw1 topp vss cparasitic c=40f
-xcw2 topn vss cparasitic c=40f
-xcw3 inp vss cparasitic c=30f
-xcw4 inn vss cparasitic c=30f
-xcw5 vrefp vss cparasitic c=30f
-xcw6 vrefn vss cparasitic c=30f
 .ends dac

@@ -91,13 +91,4 @@ xmc5n vcm p2 crn vss sg13_lv_nmos w=1u l=0.13u
 xmc5p vcm p2b crn vdd sg13_lv_pmos w=2u l=0.13u
 xmc6n vbload p2 crb vss sg13_lv_nmos w=1u l=0.13u
 xmc6p vbload p2b crb vdd sg13_lv_pmos w=2u l=0.13u
-
-* WIRE LOADS
-xcw1 vgp vss cparasitic c=30f
-xcw2 vgn vss cparasitic c=30f
-xcw3 x1p vss cparasitic c=40f
-xcw4 x1n vss cparasitic c=40f
-xcw5 cmfb vss cparasitic c=15f
-xcw6 crb vss cparasitic c=5f
-xcw7 vbload vss cparasitic c=10f
 .ends int1_network

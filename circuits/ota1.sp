@@ -42,16 +42,4 @@ xm9 lp cmfb vdd vdd sg13_lv_pmos w=48u l=1u ng=12 $ 48 um2, over the 15 um2 of t
 xm10 ln cmfb vdd vdd sg13_lv_pmos w=48u l=1u ng=12 $ as xm9
 xm11 outp vbpcas lp vdd sg13_lv_pmos w=48u l=0.5u ng=12 $ first guess, the width of xm9 at half its length
 xm12 outn vbpcas ln vdd sg13_lv_pmos w=48u l=0.5u ng=12 $ as xm11
-
-* WIRE LOADS
-xcw1 tail vss cparasitic c=10f
-xcw2 d1 vss cparasitic c=10f
-xcw3 d2 vss cparasitic c=10f
-xcw4 outp vss cparasitic c=15f
-xcw5 outn vss cparasitic c=15f
-xcw6 cmfb vss cparasitic c=10f
-xcw7 inp vss cparasitic c=5f
-xcw8 inn vss cparasitic c=5f
-xcw9 gcp vss cparasitic c=5f
-xcw10 gcn vss cparasitic c=5f
 .ends ota1
