@@ -5,19 +5,19 @@ xmb0 ibias ibias vss vss sg13_lv_nmos w=4u l=1u $ twice each 2/1 branch, so a br
 xmb1 vbtail ibias vss vss sg13_lv_nmos w=2u l=1u $ 2.6 uA at tt
 xmb2 vbload ibias vss vss sg13_lv_nmos w=2u l=1u $ 2.6 uA into the replica
 xmb3 vbpcas ibias vss vss sg13_lv_nmos w=2u l=1u $ 2.2 uA into xmb5
-xmb4 vbtail vbtail vdd vdd sg13_lv_pmos w=2u l=1u $ 1/24 of the tail and 1:1 with the booster sources
+xmb4 vbtail vbtail vdd vdd sg13_lv_pmos w=2u l=1u $ 1/28 of the tail and 1:1 with the booster sources
 xmb5 vbpcas vbpcas vdd vdd sg13_lv_pmos w=1u l=5u $ long for 0.83 V of Vsg, which leaves xm9 and xm10 0.3 V across them
 
 * LOAD REPLICA
 * The replica runs at the load current density, because the switched-capacitor CMFB copies vbload to cmfb
 * and any replica error shows up directly as output common-mode error.
-xmr1 lr vbload vdd vdd sg13_lv_pmos w=2u l=1u $ 1/24 of xm9 at 1/22 of its current
-xmr2 vbload vbpcas lr vdd sg13_lv_pmos w=2u l=0.5u $ 1/24 of xm11
+xmr1 lr vbload vdd vdd sg13_lv_pmos w=2u l=1u $ 1/28 of xm9 at 1/26 of its current
+xmr2 vbload vbpcas lr vdd sg13_lv_pmos w=2u l=0.5u $ 1/28 of xm11
 
 * INPUT PAIR
 * Wide devices are split into fingers of 5 um or less, because PSP simulates one wide finger far
 * weaker than it is (doc/notes/ota1_finger_width.md).
-xmt tail vbtail vdd vdd sg13_lv_pmos w=48u l=1u ng=12 $ 24 times xmb4, 59 uA at tt for Gm and slew at ss_cold
+xmt tail vbtail vdd vdd sg13_lv_pmos w=56u l=1u ng=14 $ 28 times xmb4, 70 uA at tt for Gm and slew at ss_cold with the drawn wiring
 xm1 d1 inp tail vdd sg13_lv_pmos w=40u l=0.5u ng=8 $ 20 um2 for the offset budget, gm/Id about 16 at tt
 xm2 d2 inn tail vdd sg13_lv_pmos w=40u l=0.5u ng=8 $ as xm1
 
@@ -38,8 +38,8 @@ xmg3 gcp vbtail vdd vdd sg13_lv_pmos w=2u l=1u $ 1:1 with xmb4
 xmg4 gcn vbtail vdd vdd sg13_lv_pmos w=2u l=1u $ 1:1 with xmb4
 
 * PMOS LOADS
-xm9 lp cmfb vdd vdd sg13_lv_pmos w=48u l=1u ng=12 $ 48 um2, over the 15 um2 of the offset budget, 57 uA at tt
-xm10 ln cmfb vdd vdd sg13_lv_pmos w=48u l=1u ng=12 $ as xm9
-xm11 outp vbpcas lp vdd sg13_lv_pmos w=48u l=0.5u ng=12 $ first guess, the width of xm9 at half its length
-xm12 outn vbpcas ln vdd sg13_lv_pmos w=48u l=0.5u ng=12 $ as xm11
+xm9 lp cmfb vdd vdd sg13_lv_pmos w=56u l=1u ng=14 $ scaled with xmt, so the replica keeps its current density
+xm10 ln cmfb vdd vdd sg13_lv_pmos w=56u l=1u ng=14 $ as xm9
+xm11 outp vbpcas lp vdd sg13_lv_pmos w=56u l=0.5u ng=14 $ first guess, the width of xm9 at half its length
+xm12 outn vbpcas ln vdd sg13_lv_pmos w=56u l=0.5u ng=14 $ as xm11
 .ends ota1
