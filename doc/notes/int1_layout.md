@@ -26,18 +26,26 @@ doc/img/int1_layout.png from the same script through pya.LayoutView.
 - Differential halves are kept apart: tracks are ordered p halves, other nets, vss, n halves in
   mirror order, and a trunk never lies beside an opposite half over the same heights.
 
-## Results (this commit)
-- DRC: zero errors (signoff's KLayout deck; 11 s alone). Size 249 x 565 um.
-- LVS: matches, but only where circuits/int1.sp, ota1.sp and dac.sp have no cparasitic lines:
-  signoff refuses a schematic with ideal elements ("the schematic holds ideal elements, which
-  can't be drawn"). Checked in a copy of the project with the lines deleted
-  (`sed -i '/ cparasitic /d' circuits/int1.sp circuits/ota1.sp circuits/dac.sp`), where
-  `signoff run signoff/int1.toml` passed lock, drc, lvs, pex and faults.
-- Extraction ("c") and int1_settling on it: 0.048% at tt, 0.125% at ss_cold, 0.039% at ff_hot
-  (schematic: 0.037 / 0.080 / 0.029). ss_cold misses 0.1%: slewing takes 91 ns of the 140 ns
-  (85 ns on the schematic) and tau is 9.5 ns (8.6 ns). Drawn wiring: vgp 216 fF, vgn 233 fF,
-  topp 147 fF, x1p 286 fF, x1n 322 fF, against 30 to 55 fF estimated in the schematic.
-  A first cut with tight pitches gave 0.495% at ss_cold; wider pitches 0.153%; p/n ordering
-  0.124%.
+## Results
+Every figure below is from `signoff run signoff/int1.toml -j 2 --out /work/runs/ota_int1` on the
+extracted layout ("c"), with the OTA1 currents of int1_settling_extracted.md, unless a line says
+otherwise.
+
+- DRC: zero errors. Size 249 x 565 um.
+- LVS: matches. The schematics hold no cparasitic lines now, so signoff takes them as they are.
 - The planted fault tests/faults/int1_layout_swap.patch (DAC unit xu0's p-side top plate on the
-  topn track) fails LVS, in the copy above.
+  topn track) fails LVS, as it must.
+- int1_settling on the extracted netlist:
+
+| corner | error_pct | slew_ns | tau_ns |
+|---|---|---|---|
+| tt | 0.046 | 38.6 | 5.9 |
+| ss_cold | 0.080 | 78.7 | 8.8 |
+| ff_hot | 0.039 | 24.7 | 3.9 |
+
+- Drawn wiring, every extracted capacitance on the net summed (to ground and coupling): vgp 211 fF,
+  vgn 240 fF, topp 147 fF, topn 154 fF, x1p 285 fF, x1n 328 fF, against the 30 to 55 fF that the
+  schematic had estimated. About a third of each virtual ground's total goes to vss, a fifth to its
+  own top plate (shorted in p2 by the top-plate switch) and the rest to x1 and the other half.
+- The earlier layout cuts, all at ss_cold with the first OTA1 currents: tight pitches 0.495%, wider
+  pitches 0.153%, the p and n ordering of the tracks 0.124%.
