@@ -4,6 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the requirements and
 the plan. Each case below was worked through with the plan's own numbers, and the plan was changed
 where the case held. A second round read the plan and the specification again and added D1 to D4.
+The review of the first landing added F1 to F9, and the review of the plan for corners, layout and
+model added P1 to P5.
 The last column says whether the covering bench or row runs in ``signoff run`` today. Open items
 are listed in ``signoff/pending``.
 
@@ -137,3 +139,87 @@ are listed in ``signoff/pending``.
      - ``startup``, ``power`` and ``modulator_dc``
      - yes; its recovery from the top-plate charge is still too slow, see
        ``doc/notes/int1_code_dependent_error.md``
+   * - F1
+     - Every whole-modulator run and the start-up run at ff_hot stopped on 'timestep too small' at a pl edge
+     - blocker
+     - Newton overshoot in the comparators' SR hold turns PSP's output into NaN. The whole-modulator decks force time points 0.2 to 1 ns after each pl edge from the bench's own pl timing, and use KLU and a 20 ns largest step at reltol=1e-3, stated in the deck and the configuration (``doc/notes/modulator_timestep_too_small.md``)
+     - ``modulator_dc`` and ``startup`` at ff_hot
+     - yes
+   * - F2
+     - The stability benches re-netlisted the integrators, with stale switch sizes
+     - major
+     - Each integrator is a network cell (``int1_network``, ``int2_network``) and its OTA; the benches instantiate both with the probes between them and define no circuit device
+     - ``int1_stability`` and ``int2_stability`` at every corner
+     - yes
+   * - F3
+     - ``dac_gain`` read x1 before p2 fell after a 2 us p2, blind to turn-off charge
+     - major
+     - One normal cycle after a warm-up cycle, x1 read in the next p1, and the in-p2 error and the turn-off share printed beside it. The planted fault ``dac_reference_on_p2`` is not caught: the reference switch drivers still open those switches after the top-plate switches, and the turn-off share stays under 0.02%. What is left at ff_hot is finite OTA1 gain (``doc/notes/dac_gain_ff_hot.md``)
+     - ``dac_gain`` at every corner; fault ``dac_reference_on_p2``
+     - row yes, fault not caught (listed)
+   * - F4
+     - Multi-finger devices carried one finger's junction areas
+     - major
+     - as, ad, ps and pd left out of every schematic MOS, so the kit's wrapper computes them
+     - every row, rerun
+     - yes
+   * - F5
+     - Comparator mismatch was not simulated
+     - major
+     - Trip points by bisection in one run, 20 fixed seeds at tt and no mismatch at every corner
+     - ``quantizer_trips`` and ``quantizer_trips_mismatch``
+     - see ``signoff/pending``
+   * - F6
+     - A 256-cycle mean resolves only 0.195% of full scale, and the tt runs showed an input-referred gain error
+     - major
+     - ``modulator_dc`` prints ``end_corrected_pct``; ``dac_gain`` separates the DAC and input gains (``doc/notes/int1_input_referred_error.md``)
+     - ``end_corrected_pct`` at every point; tests in ``tests/test_cycles.py``
+     - figure yes, cause in part
+   * - F7
+     - A whole-modulator run cost 1640 to 1930 CPU s
+     - blocker
+     - KLU and a 20 ns largest step; the figures at reltol=1e-4 agree within one count of 256 (README)
+     - ``cpu_s`` of every ``modulator_dc`` run and the CI wall time in the README
+     - yes, above the 1200 s aim
+   * - F8
+     - Most devices had no reason for their size
+     - minor
+     - A short reason beside each sized device
+     - reading the circuits
+     - yes
+   * - F9
+     - The README's main command ends with make's error
+     - minor
+     - The README says why, until the model prints ``agreement_pct``
+     - the README's main command
+     - yes
+   * - P1
+     - Twelve runs at reltol=1e-4 would take about 97 minutes of CI
+     - blocker
+     - reltol=1e-3 in the whole-modulator decks, with the breakpoints of F1, KLU and a 20 ns largest step
+     - CPU table in the README
+     - yes
+   * - P2
+     - The quantizer bench and the model's block runs would add 50 to 76 minutes
+     - major
+     - Trip points by bisection in one run; one model bench per corner and seed
+     - ``cpu_s`` of ``quantizer``; the model bench
+     - quantizer yes, model not built
+   * - P3
+     - Faults patched into circuits of a drawn block no longer reach the decks
+     - major
+     - The layout script reads its sizes and nets from circuits/, and each such fault rebuilds the layout (``build = "make layout"``)
+     - the faults check
+     - yes
+   * - P4
+     - A row with samples and no corners runs at tt only
+     - major
+     - ``harmonic_dwa`` judged over its 20 draws at tt; ``sndr`` and ``dynamic_range`` at every corner
+     - the model rows
+     - no, the model is not built
+   * - P5
+     - Agreement alone passes a model with b1 halved
+     - major
+     - A row on the model's x1 rms and code changes against the transistors' at 0.3
+     - that row and its tests
+     - no, the model is not built
