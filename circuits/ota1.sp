@@ -18,8 +18,8 @@ xmr2 vbload vbpcas lr vdd sg13_lv_pmos w=2u l=0.5u $ 1/28 of xm11
 * Wide devices are split into fingers of 5 um or less, because PSP simulates one wide finger far
 * weaker than it is (doc/notes/ota1_finger_width.md).
 xmt tail vbtail vdd vdd sg13_lv_pmos w=56u l=1u ng=14 $ 28 times xmb4, 70 uA at tt for Gm and slew at ss_cold with the drawn wiring
-xm1 d1 inp tail vdd sg13_lv_pmos w=40u l=0.5u ng=8 $ 20 um2 for the offset budget, gm/Id about 16 at tt
-xm2 d2 inn tail vdd sg13_lv_pmos w=40u l=0.5u ng=8 $ as xm1
+xm1 d1 inp tail vdd sg13_lv_pmos w=80u l=0.5u ng=16 $ 40 um2: its gm refers the mirror and load offsets down, see ota1_offset_draw
+xm2 d2 inn tail vdd sg13_lv_pmos w=80u l=0.5u ng=16 $ as xm1
 
 * NMOS MIRRORS
 xm3 d1 d1 vss vss sg13_lv_nmos w=12u l=1.5u ng=3 $ offset against the mirror pole, see ota1_offset_mirrors

@@ -33,3 +33,20 @@ mirrors changed (runs ota_try_off_a, ota_try_off_b, ota_try_stab_a_tt, ota_try_s
 With 12/2 and 24/2 um the row passes, but ff_hot keeps only 0.2 degrees over the 60 of its row, so
 the mirrors are unchanged and the row stays open. A remedy needs the offset lowered without
 lowering the mirror pole.
+
+## Remedy
+
+The mirror and load contributions are referred to the input through the pair's gm, so a wider pair
+lowers them without touching the mirror pole. A longer pair does the opposite: 40/1 um read 1.91 mV,
+because its gm fell. We doubled the pair to 80/0.5 um (ng = 16, 40 um² a device):
+
+| pair | offset sigma, seeds 1 to 4 (mV) | pm_deg tt / ss_cold / ff_hot | int1_settling extracted, ss_cold |
+|---|---|---|---|
+| 40/0.5 um | 1.64 / 1.13 / 1.40 / 1.33 | 74.8 / 84.7 / 68.7 | 0.080% |
+| 60/0.5 um | 1.41 / not run | not run / not run / 65.7 | not run |
+| 80/0.5 um | 1.27 / 0.87 / 1.08 / 1.01 | 70.7 / 82.3 / 63.7 | 0.070% |
+
+The offset is from `signoff sim signoff/tailorsigma.toml ota1_offset --corner tt --samples 40
+[--seed N]`, the margins from `int1_stability` at each corner (schematic), and the settling from
+`signoff run signoff/int1.toml` on the rebuilt layout (extracted). The larger pair adds gm, so
+settling improves while the p1 phase margin at ff_hot falls by 5 degrees.
