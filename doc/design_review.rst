@@ -208,9 +208,9 @@ are listed in ``signoff/pending``.
    * - P3
      - Faults patched into circuits of a drawn block no longer reach the decks
      - major
-     - The layout script reads its sizes and nets from circuits/, and each such fault rebuilds the layout (``build = "make layout"``)
-     - the faults check
-     - yes
+     - The layout script reads its sizes and nets from circuits/, so a patched circuit file gives a patched layout once ``make layout`` runs, as the layout fault does (``build = "make layout"``). The models configuration still simulates int1's schematic, so the circuit faults reach its decks directly
+     - the faults check of both configurations
+     - yes, for the schematic decks
    * - P4
      - A row with samples and no corners runs at tt only
      - major
