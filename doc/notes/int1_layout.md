@@ -49,3 +49,8 @@ otherwise.
   own top plate (shorted in p2 by the top-plate switch) and the rest to x1 and the other half.
 - The earlier layout cuts, all at ss_cold with the first OTA1 currents: tight pitches 0.495%, wider
   pitches 0.153%, the p and n ordering of the tracks 0.124%.
+
+## After the OTA1 pair was doubled
+With the 80/0.5 um input pair (doc/notes/ota1_offset_draw.md) and the 7/6 OTA1 current, the rebuilt
+layout passes DRC, LVS and the layout fault, and int1_settling on the extracted int1 reads 0.037% at
+tt, 0.070% at ss_cold and 0.044% at ff_hot (`signoff run signoff/int1.toml`, SIGNOFF PASS).
