@@ -85,6 +85,7 @@ set worst_error = 0
 set worst_slew = 0
 set worst_tau = 0
 set lowest_vg = 10000
+set timed = 1
 
 foreach case 1 2
   if $case = 1
@@ -116,8 +117,18 @@ foreach case 1 2
   let step = ($settled) - x1_start
   let level10 = ($settled) - 0.1*step
   let level1 = ($settled) - 0.01*step
+* A step still slewing at the end of the window has no 10 % or 1 % crossing. Its error is still
+* printed, and slew_ns and tau_ns are left out so that no stale time is read as a result.
+  let t10 = 0
+  let t1 = 0
   meas tran t10 when x1=$&level10 cross=last from=$tp2 to=$tmeas
   meas tran t1 when x1=$&level1 cross=last from=$tp2 to=$tmeas
+  if t10 = 0
+    set timed = 0
+  end
+  if t1 = 0
+    set timed = 0
+  end
   let err = abs(x1_step - ($settled))/0.6*100
 * slew_ns runs from p2 rise until x1 is within 10 % of its step, tau_ns is taken from 10 % to 1 %
   let slew = (t10 - $tp2)*1e9
@@ -139,8 +150,12 @@ foreach case 1 2
 end
 
 echo "error_pct = $worst_error"
-echo "slew_ns = $worst_slew"
-echo "tau_ns = $worst_tau"
+if $timed = 1
+  echo "slew_ns = $worst_slew"
+  echo "tau_ns = $worst_tau"
+else
+  echo "a step did not reach its 10 % or 1 % level within 140 ns"
+end
 echo "vg_min_mv = $lowest_vg"
 .endc
 .end
