@@ -60,7 +60,7 @@ are listed in ``signoff/pending``.
      - major
      - int1 sized at ss_cold with wcs capacitors for Gm and slew current
      - ``int1_settling`` at every corner (``slew_ns``, ``tau_ns``)
-     - schematic yes, extracted no
+     - yes, schematic and extracted int1 (``signoff/int1.toml``)
    * - R7
      - The offset budget used the single-device figure for a pair and left out the NMOS mirrors
      - major
@@ -73,7 +73,7 @@ are listed in ``signoff/pending``.
      - major
      - Summer capacitors doubled, PMOS preamp inputs, taps set from the measured g
      - ``quantizer`` bench (``g``, ``trip1_mv`` to ``trip8_mv``)
-     - yes, without mismatch seeds
+     - yes; with 20 mismatch seeds the row misses (``quantizer_trips_mismatch``, listed)
    * - R9
      - A rectangular window leaks shaped noise into the band and caps an ideal modulator near 77 dB
      - major
@@ -99,14 +99,14 @@ are listed in ``signoff/pending``.
      - The settling step is the full vrefn-to-vrefp swing in both directions, and the lowest
        virtual-ground voltage is printed
      - ``int1_settling`` (``vg_min_mv``)
-     - schematic yes, extracted no
+     - yes, schematic and extracted int1 (``signoff/int1.toml``)
    * - R13
      - No runs at the crossings of the ranges, where the constant-gm current and the PMOS headroom
        are at their extremes
      - major
      - Each block's shortest bench runs at the crossings, outside CI, with results recorded
      - the crossing runs
-     - no, not run yet, listed in ``signoff/pending``
+     - run once (``doc/crossings.md``); the quantizer bench stops at one crossing, listed
    * - D1
      - With the summer's x2 plates held at vcm the loop is first order, yet the DC rows, x1 rms
        and code changes all look healthy

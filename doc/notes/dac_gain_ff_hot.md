@@ -14,6 +14,9 @@ signoff/tailorsigma.toml dac_gain --corner ff_hot`):
 | tt | 0.077 | -0.075 | -0.002 |
 | ff_hot | 0.190 | -0.204 | 0.014 |
 
+These two rows come from the first version of the new bench, with no warm-up cycle. The bench now
+runs one cycle at code 4 first, so every node starts settled.
+
 The turn-off charge is 0.014% of the step, so the reference switches on p2d do their job. Almost all
 of the error is there before the switches open, and the step is short of its ideal value. That is
 the sign of finite OTA1 gain. The small-signal loop gain of the p2 network at 1 kHz is 1421 at
@@ -21,3 +24,8 @@ ff_hot (`int1_stability`), which accounts for about 0.07%. We expect the rest to
 falling over the ±0.15 V swing of each output at 85 C, which the model's gain-versus-output
 polynomial will show; it is not measured yet. The row stays pending at ff_hot until OTA1 holds its
 gain over the swing there.
+
+Two OTA1 changes made since then raised its gain: the tail and load currents went up by 7/6 for the
+extracted settling, and the input pair was doubled for the offset row. On that schematic
+`dac_gain` reads 0.065% at tt, 0.060% at ss_cold and 0.149% at ff_hot, so the row is still missed
+at ff_hot.
