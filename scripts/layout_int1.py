@@ -1,22 +1,4 @@
 #!/usr/bin/env python3
-"""Draw int1 from its netlists with the kit's PCells.
-
-    $PYTHON_EXE scripts/layout_int1.py [-o build/gds/int1.gds] [--cell int1] [--png FILE]
-
-The devices, their sizes and every connection come from circuits/*.sp: the named cell is flattened
-through whatever subcircuits it instantiates, found by name across the files. Placement is fixed:
-transistors go into rows by the subcircuit that defines them and their name there (the tables
-below); every unit capacitor of 15.8 um goes into one common-centroid array with a ring of dummies.
-Routing is straight and on computed tracks:
-  - each transistor terminal (source and drain strips, a gate bar's contact, the row's tap) rises
-    on its own Metal2 stub to the channel above its row;
-  - a channel holds one Metal3 track per net met in that row;
-  - a capacitor row has a channel below it, with Metal5 tracks for top plates (TopMetal1 tabs and
-    TopVia1) and Metal3 tracks for bottom plates (Metal4 tabs);
-  - a net met in more than one channel, and every port, has a vertical Metal4 trunk in a zone at the
-    left, joined to its tracks by vias.
-Dummy capacitors have both plates on the ground, so that LVS drops them as shorted devices.
-"""
 import argparse
 import glob
 import math
@@ -723,7 +705,7 @@ def write_png(pya, gds, png):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.split('\n')[0])
+    ap = argparse.ArgumentParser(description="Draw int1 from its netlists with the kit's PCells.")
     ap.add_argument('--cell', default='int1')
     ap.add_argument('-o', '--output', default=None)
     ap.add_argument('--png', default=None)
