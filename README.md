@@ -22,31 +22,43 @@ review of the plan is in `doc/design_review.rst`.
 
 ## Results
 
-All figures come from the schematic (estimated wire loads, no layout), from `.ci/run` on a clean clone of the commit that cut int1's p1 top-plate switches to 2 um, which ran `signoff run signoff/tailorsigma.toml`. Nothing here comes from the model or an extracted layout, which do not exist yet.
+Figures come from `.ci/run` on a clean clone of commit bf9424b ("Update the DAC gain and DAC fault
+rows of the pending list"), which ran `signoff run` on `signoff/tailorsigma.toml` and
+`signoff/int1.toml`. In `tailorsigma.toml` every block is simulated from its schematic. int1 has
+no wire-load estimates there, because it is drawn. Its extracted layout is simulated only in
+`int1.toml`. Nothing here comes from the model, which does not exist yet.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| dc_tracking_tt, error in % of full scale, worst of -0.5, 0, 0.3, 0.5 | at most 0.5 | 0.29 | | | met |
-| dc_tracking, same, every corner | at most 0.5 | 0.29 | 0.098 | no figure | pending: ff_hot runs stop on 'timestep too small' |
-| int1_settling, % of the full-scale DAC step at 140 ns | at most 0.1 | 0.037 | 0.080 | 0.029 | met |
-| ota1_offset, sigma of 40 seeds at tt | at most 1.5 mV | 1.35 mV | | | met |
-| int1_phase_margin / int1_cm_phase_margin | 60 / 45 deg | 74.2 / 86.5 | 83.6 / 88.0 | 68.8 / 87.9 | met |
-| int2_phase_margin / int2_cm_phase_margin | 60 / 45 deg | 75.3 / 112.5 | 81.6 / 112.3 | 69.3 / 113.9 | met |
-| bias_startup, 15 us after a 5 us ramp | at least 1 uA | 4.93 | 3.03 | no figure | pending: ff_hot run stops on 'timestep too small' |
-| cm_startup | at most 50 mV | 8.1 | 21.9 | no figure | pending, as above |
-| power, analog part | at most 550 uW | 375 uW | | | pending: routed logic's power report not built |
+| dc_tracking_tt / dc_tracking, error in % of full scale, worst of -0.5, 0, 0.3, 0.5 | at most 0.5 | 0.27 | 0.20 | 0.18 | met |
+| int1_settling, % of the full-scale DAC step at 140 ns, schematic | at most 0.1 | 0.032 | 0.054 | 0.027 | met |
+| int1_settling, extracted int1 (`int1.toml`) | at most 0.1 | 0.037 | 0.070 | 0.044 | met |
+| int1 DRC errors / LVS (`int1.toml`) | 0 / match | 0 / match | | | met |
+| ota1_offset, sigma of 40 seeds at tt | at most 1.5 mV | 1.27 mV | | | met |
+| int1_phase_margin / int1_cm_phase_margin | 60 / 45 deg | 70.7 / 88.2 | 82.3 / 88.4 | 63.7 / 88.9 | met |
+| int2_phase_margin / int2_cm_phase_margin | 60 / 45 deg | 74.8 / 113.1 | 83.6 / 113.4 | 67.9 / 113.2 | met |
+| bias_startup, 15 us after a 5 us ramp | at least 1 uA | 4.93 | 3.03 | 7.50 | met |
+| cm_startup | at most 50 mV | 8.2 | 21.9 | 7.8 | met |
+| power, analog part | at most 550 uW | 410 uW | | | pending: the routed logic's power report is not built |
 | dwa_bench / dwa_reset | 0 / 0 | 0 / 0 | | | met |
-| loop_b1 / loop_c, fitted gain error at 0.3 | at most 3% | 0.22 / 0.45 | 0.21 / 0.58 | no figure | pending at ff_hot |
-| loop_feedforward, x2 weight over x1 weight at 0.3 | at most 5% | 0.015 | 0.43 | no figure | pending at ff_hot |
-| dwa_rotation, unit-count spread over 256 cycles | at most 1 | 1 | 1 | no figure | pending at ff_hot |
-| dac_gain | at most 0.1% | 0.048 | 0.039 | 0.176 | pending: missed at ff_hot |
-| int2_gain | at most 1% | 0.87 | 0.97 | 0.86 | met |
-| quantizer_trips, worst trip error in y units | at most 37.5 mV | 3.0 | 21.0 | 27.0 | met |
+| loop_b1 / loop_c, fitted gain error at 0.3 (%) | at most 3 | 0.21 / 0.33 | 0.21 / 0.66 | 0.25 / 0.50 | met |
+| dwa_rotation, unit-count spread over 256 cycles | at most 1 | 1 | 1 | 1 | met |
+| dac_gain (%) | at most 0.1 | 0.065 | 0.060 | 0.149 | pending: missed at ff_hot |
+| int2_gain (%) | at most 1 | 0.87 | 0.97 | 0.86 | met |
+| quantizer_trips, worst trip error in y units, no mismatch | at most 37.5 mV | 2.75 | 20.25 | 24.75 | met |
+| quantizer_trips_mismatch, 20 seeds at tt | at most 37.5 mV | 12 of 20 over, worst 73.75 | | | pending |
+| dac_unit_spread, 20 cap_cmim draws at tt | at most 0.25% | 0.153% worst | | | met |
 | sndr, dynamic_range, harmonic_dwa, model_agreement | 78 dB, 82 dB, -88 dBc, 0.3% | | | | pending: the model is not built |
 | dwa_setup_slack, dwa_hold_slack, dwa_route | | | | | pending: the logic is not placed and routed |
 
+Planted faults: `ota1_mirror_half` (int1_settling), `dwa_pointer_stuck` (dwa_bench) and
+`int1_layout_swap` (LVS) are caught. `dac_reference_on_p2` is not: moving the DAC reference
+switches from p2d to p2 leaves dac_gain within its limit at tt and ss_cold, because their drivers
+still open them after the top-plate switches. It is listed in `signoff/pending`.
+
 Ideal-loop figures (model level, `python3 -m sigma.coefficients`): 94.5 dB SNDR at -3 dBFS, stable to
-0.985 of full scale. Every open item and its reason is in `signoff/pending`.
+0.985 of full scale. The crossing runs are in `doc/crossings.md`. Every open item and its reason is
+in `signoff/pending`.
 
 ## Blocks
 
@@ -88,11 +100,30 @@ listed in `signoff/pending`, which CI prints.
 
 ## Run time
 
-Each whole-modulator run of 289 cycles took 1640 to 1720 s of CPU time at tt and ss_cold (`cpu_s` of
-`modulator_dc` in the same run), against a budget of 20 CPU minutes (1200 s), so the budget is
-missed by about 40%. The circuit has about 700 MOS devices and costs about 19 ms a time point at
-roughly 360 points a cycle. `signoff run` simulates the twelve corner and input points eight at a
-time on this 8-core machine, and the ff_hot runs stop early on 'timestep too small'
-(`doc/notes/modulator_timestep_too_small.md`). The recorded `.ci/run` reran each failed ff_hot deck once with a 4 ns step, which also stopped, and took 80 minutes of wall time,
-of which `signoff run` spent 4132 s on its rows and 50 s on the planted faults. The bench now runs each deck once,
-which should save the second ff_hot attempts (up to 30 minutes), against an aim of 30 minutes for the whole of CI.
+The recorded run is `.ci/run` on a clean clone of bf9424b with an empty HOME, on 8 cores. It took
+about 69 minutes of wall time (04:04 to 05:13), of which `signoff run signoff/int1.toml` took
+about 4 minutes and the spec rows of `signoff/tailorsigma.toml` 3600 s. It ended SIGNOFF FAIL on
+one item only: the OTA1 mirror fault's patch had lost its deliberate-test-bug lines, which the
+faults check requires before it runs a fault. The next commit restores them. The whole `.ci/run`
+was not run again after that commit. The restored fault was run through `signoff run` on a
+configuration in a scratch copy that held only the int1_settling bench, its row at the three
+corners and that fault, where the faults check passed (the fault is caught at ss_cold).
+
+CPU time of the whole-modulator runs (`cpu_s` of `modulator_dc`, 289 cycles, eight runs at a time
+in the first wave and four in the second):
+
+| bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| modulator_dc, -0.5 / 0 / 0.3 / 0.5 | 1897 / 1854 / 1879 / 1892 s | 1906 / 1903 / 1885 / 1904 s | 1694 / 1679 / 1664 / 1683 s |
+| startup | 367 s | 388 s | 397 s |
+| power | 207 s | | |
+| quantizer, each of 20 samples and each corner | about 190 s alone | | |
+
+The aim of 20 CPU minutes (1200 s) a run is missed by about 55%. Run alone, the same deck took
+1488 s at tt (0.3) and 1568 s at ff_hot, so about a fifth of the figures above is the eight-way
+contention of the first wave. A run has about 290 time points a cycle, nearly all of them just
+after the 26 breakpoints of a cycle (clock edges and the pl breakpoints), and costs about 17 ms a
+point. Looser tolerances and a longer largest step did not cut the points, because the step after a
+breakpoint is set by the breakpoint spacing. At reltol=1e-4 the same tt run took 3046 s, with the
+mean code one count of 256 apart and the same end-corrected error
+(`doc/notes/modulator_timestep_too_small.md`).

@@ -27,3 +27,19 @@ the block bench accounts for about a fifth of the 0.155%, and the rest arises on
 loop. Candidates not yet separated are the code-dependent charge drawn from the references and
 VCMI every cycle, which a single step does not repeat, and the OTA's gain over the x1 swing. The
 four DC points of the sign-off run give the split into offset and gain.
+
+## The four DC points
+
+After the OTA1 changes, the sign-off run of commit bf9424b (schematic) read `end_corrected_pct` as
+follows:
+
+| corner | -0.5 | 0 | 0.3 | 0.5 |
+|---|---|---|---|---|
+| tt | 0.223 | 0.000 | 0.221 | 0.223 |
+| ss_cold | 0.082 | 0.000 | 0.050 | 0.082 |
+
+At tt the error has the same size at 0.3 and at both ends, and vanishes at 0. It is therefore
+neither a gain error, which would grow with u, nor an offset, which would show at 0. An error that
+follows the sign of u, such as a charge that depends on which reference most units take, fits
+these figures. The block bench cannot show it, because its single step does not repeat the loop's
+mix of codes. This is where the search goes next.
