@@ -2,9 +2,10 @@
 
 Tailorsigma converts a differential audio input into a 9-level code at 3.072 MHz. The loop is a
 second-order CIFF modulator with delaying integrators, NTF = (1 - z^-1)^2, and DWA on the eight
-unit capacitors of the feedback DAC. This sheet describes the first transistor-level cut. Every
-figure comes from the schematic with estimated wire loads, names the bench that made it, and is
-judged in `signoff/tailorsigma.toml`. No layout exists yet.
+unit capacitors of the feedback DAC. This sheet describes the transistor-level design with int1
+drawn. Every figure names the bench that made it. Figures judged in `signoff/tailorsigma.toml` come
+from the schematics (int1 without wire loads, since it is drawn), and the extracted int1 is judged
+in `signoff/int1.toml`.
 
 ## Pins
 
@@ -38,50 +39,51 @@ output change cuts a time step short, so a combinational path from the comparato
 `modulator_dc` simulates the whole circuit on transistors with the DWA RTL in d_cosim for 289
 cycles and reads the mean code of the last 256. It also fits the loop equations to every cycle.
 
-Figures from the schematic, `.ci/run` on a clean clone (see the README for the run).
+Figures from the schematic, `.ci/run` on a clean clone of bf9424b (see the README for the run).
 
-| vin_fs | tt mean code | tt error | ss_cold mean code | ss_cold error |
-|---|---|---|---|---|
-| -0.5 | 1.992 | 0.20% | 1.996 | 0.098% |
-| 0 | 4.000 | 0 | 4.000 | 0 |
-| 0.3 | 5.211 | 0.27% | 5.203 | 0.078% |
-| 0.5 | 6.012 | 0.29% | 6.004 | 0.098% |
+| vin_fs | tt mean code | tt error | ss_cold mean code | ss_cold error | ff_hot error |
+|---|---|---|---|---|---|
+| -0.5 | 1.992 | 0.20% | 1.992 | 0.20% | 0.098% |
+| 0 | 4.000 | 0 | 4.000 | 0 | 0 |
+| 0.3 | 5.211 | 0.27% | 5.199 | 0.020% | 0.18% |
+| 0.5 | 6.008 | 0.20% | 6.004 | 0.098% | 0.098% |
 
-One count in 256 cycles is 0.098% of full scale. At 0.3 of full scale and tt, x1 is 30.5 mV rms
-with 176 code changes, the fitted b1 and c are within 0.22% and 0.45% of 0.5 and 1, the summer gain
-g is 0.104, and no decision away from the thresholds differs from u + 4 x1 + 2 x2. Each DAC unit is
-selected within one of every other unit over the 256 cycles.
+One count in 256 cycles is 0.098% of full scale. At 0.3 of full scale and tt, x1 is 30.0 mV rms
+with 169 code changes, the fitted b1 and c are within 0.21% and 0.33% of 0.5 and 1, and no
+decision away from the thresholds differs from u + 4 x1 + 2 x2. Each DAC unit is selected within
+one of every other unit over the 256 cycles.
 
 ![Per-cycle x1, x2 and code](img/cycles_ss_cold_0p3.png)
 
 The plot is made by `scripts/plot_cycles.py` from the record of the `modulator_dc` run at ss_cold
-and vin_fs = 0.3 (schematic).
+and vin_fs = 0.3 (schematic) of the first sign-off run, before the OTA1 changes; it was not redrawn.
 
 ## Blocks
 
 | block | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| bias | reference current | 4.93 uA | 3.03 uA | 7.51 uA | startup (ff_hot from a bias-only deck) |
-| bias | VCMI | 0.2499 V | 0.2499 V | 0.2499 V | bias-only operating point |
-| int1 | settling error at 140 ns | 0.037% | 0.080% | 0.029% | int1_settling |
-| int1 | phase margin, differential / CM | 74 / 87 deg | 84 / 88 deg | 69 / 88 deg | int1_stability |
-| int1 | DAC gain error | 0.048% | 0.039% | 0.176% | dac_gain |
-| OTA1 | offset sigma, 40 seeds | 1.35 mV | | | ota1_offset |
+| bias | reference current after start-up | 4.93 uA | 3.03 uA | 7.50 uA | startup |
+| int1 | settling error at 140 ns, schematic | 0.032% | 0.054% | 0.027% | int1_settling |
+| int1 | settling error at 140 ns, extracted | 0.037% | 0.070% | 0.044% | int1_settling in `signoff/int1.toml` |
+| int1 | phase margin, differential / CM | 71 / 88 deg | 82 / 88 deg | 64 / 89 deg | int1_stability |
+| int1 | DAC gain error | 0.065% | 0.060% | 0.149% | dac_gain |
+| OTA1 | offset sigma, 40 seeds | 1.27 mV | | | ota1_offset |
 | int2 | update error over a 180 mV pattern | 0.87% | 0.97% | 0.86% | int2_step |
-| int2 | phase margin, differential / CM | 75 / 112 deg | 82 / 112 deg | 69 / 114 deg | int2_stability |
+| int2 | phase margin, differential / CM | 75 / 113 deg | 84 / 113 deg | 68 / 113 deg | int2_stability |
 | quantizer | summing-node CM in p1 | 373 mV | 374 mV | 373 mV | quantizer |
-| quantizer | worst trip error in y units | 3 mV | 21 mV | 27 mV | quantizer |
-| whole circuit | analog power | 375 uW | | | power |
+| quantizer | worst trip error in y units, no mismatch | 2.75 mV | 20.25 mV | 24.75 mV | quantizer |
+| quantizer | worst trip error, 20 mismatch seeds | 73.75 mV | | | quantizer |
+| DAC | worst unit weight deviation, 20 cap_cmim draws | 0.153% | | | dac_weights |
+| whole circuit | analog power | 410 uW | | | power |
 
-The bias figures at ff_hot and the VCMI figures come from a bias-only operating-point deck run
-while designing, not from a sign-off bench. The power figure holds the supply and the VCMI divider's
-current from vcm; the DWA logic runs in d_cosim and draws no power there.
+The power figure holds the supply and the VCMI divider's current from vcm. The DWA logic runs in
+d_cosim and draws no power there. The int1 layout is 249 by 565 um (`doc/img/int1_layout.png`).
 
 ## Known limits of this cut
 
-- At ff_hot the whole-modulator runs stop on ngspice's "timestep too small" at pl edges, so the
-  DC rows have no figure there (`doc/notes/modulator_timestep_too_small.md`).
-- The DAC gain error is 0.177% at ff_hot against 0.1%.
-- The real-number model, the routed DWA logic and the int1 layout do not exist yet, so SNDR,
-  dynamic range, harmonics, total power and slack have no figure.
+- The DAC gain error is 0.149% at ff_hot against 0.1%, from OTA1's finite gain there.
+- With comparator mismatch, 12 of 20 seeds have a trip point more than 37.5 mV (y units) off.
+- The whole-modulator decks still simulate int1's schematic, not its extracted layout.
+- The real-number model and the routed DWA logic do not exist yet, so SNDR, dynamic range,
+  harmonics, total power and slack have no figure.
 - Noise is not simulated. The kT/C budget in `doc/coefficients.md` is a formula estimate.
