@@ -86,7 +86,7 @@ set tstart = 450.52n
 set tlate = 635.52n
 set tread = 776.04n
 
-* Each case is one second-cycle step: k = 0, k = 8, then u = +Vref/2 and -Vref/2 at code 4.
+* Each case is one second-cycle step: k = 0, k = 8, then u = +0.3 V and -0.3 V at code 4.
 foreach case 1 2 3 4
   if $case = 1
     alterparam ka = 0
@@ -119,8 +119,8 @@ foreach case 1 2 3 4
   set vref_value = "$&vref"
 end
 
-* ideal steps are (Cs/Cf1) 2 Vref for the DAC and (Cs/Cf1) 2 (Vref/2) for the input, with the
-* nominal ratio of one half
+* ideal steps are (Cs/Cf1) 2 Vref for the DAC and (Cs/Cf1) 0.6 V for the applied input swing,
+* with the nominal ratio of one half
 let dac_step = ($step_1) - ($step_2)
 let dac_ideal = 0.5*2*$vref_value
 let dac_gain_error_pct = abs(dac_step/dac_ideal - 1)*100
