@@ -17,6 +17,8 @@ PERIOD = 1 / 3.072e6
 START = 20e-9                       # first p1 rise, after reset
 SETTLE_CYCLES = 32
 RECORD_CYCLES = 256
+# the levels above the library cells, in the order they build on each other; a level that the
+# netlist of the library cells already defines (int1, from its layout) is not read again
 LEVELS_ABOVE = ["int1_network.sp", "int1.sp", "int2.sp", "quantizer.sp", "dwa_logic.sp", "tailorsigma.sp"]
 
 # PHASES
@@ -58,6 +60,30 @@ def corner():
         sys.exit(f"modulator: {missing} is not set; run this bench through signoff")
 
 
+def subcircuits(path):
+    """Names of the subcircuits that a netlist file defines, in lower case."""
+    names = set()
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            names.add(words[1].lower())
+    return names
+
+
+def level_files(netlist):
+    """The files of LEVELS_ABOVE that define something the library netlist does not."""
+    defined = subcircuits(netlist)
+    files = []
+    for name in LEVELS_ABOVE:
+        path = ROOT / "circuits" / name
+        own = subcircuits(path)
+        if not own:
+            sys.exit(f"modulator: {path} defines no subcircuit")
+        if not own <= defined:
+            files.append(path)
+    return files
+
+
 def clock_lines(vdd):
     lines = []
     for name, (start, end) in PHASES.items():
@@ -94,7 +120,7 @@ def deck(mode, env, vin_fs, cycles_total, ramp=None):
     lines = [f"* tailorsigma whole modulator, {mode}",
              f".include {env['header']}",
              f".include {env['netlist']}"]
-    lines += [f".include {ROOT / 'circuits' / name}" for name in LEVELS_ABOVE]
+    lines += [f".include {path}" for path in level_files(env["netlist"])]
     lines += [model.strip(),
               "* reltol=1e-3 overrides the configuration's 1e-4 on purpose: the 289-cycle runs take about",
               "* twice the CPU time at 1e-4, and the DC figures move by less than their 256-cycle",
