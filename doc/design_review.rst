@@ -154,9 +154,9 @@ are listed in ``signoff/pending``.
    * - F3
      - ``dac_gain`` read x1 before p2 fell after a 2 us p2, blind to turn-off charge
      - major
-     - One normal cycle after a warm-up cycle, x1 read in the next p1, and the in-p2 error and the turn-off share printed beside it. The planted fault ``dac_reference_on_p2`` is not caught: the reference switch drivers still open those switches after the top-plate switches, and the turn-off share stays under 0.02%. What is left at ff_hot is finite OTA1 gain (``doc/notes/dac_gain_ff_hot.md``)
-     - ``dac_gain`` at every corner; fault ``dac_reference_on_p2``
-     - row yes, fault not caught (listed)
+     - One normal cycle after a warm-up cycle, x1 read in the next p1, and the in-p2 error and the turn-off share printed beside it. The planted fault ``dac_reference_on_p2`` is not caught: the reference switches' NAND drivers still open them about 0.12 ns after the top-plate switches, and the turn-off share stays under 0.02%. The reversed order, ``dac_p2_phases_swapped``, reads 1.37% at tt (``doc/notes/dac_reference_phase_fault.md``). What is left at ff_hot is finite OTA1 gain (``doc/notes/dac_gain_ff_hot.md``)
+     - ``dac_gain`` at every corner; faults ``dac_reference_on_p2`` and ``dac_p2_phases_swapped``
+     - row yes, ``dac_reference_on_p2`` not caught (listed)
    * - F4
      - Multi-finger devices carried one finger's junction areas
      - major
@@ -208,9 +208,9 @@ are listed in ``signoff/pending``.
    * - P3
      - Faults patched into circuits of a drawn block no longer reach the decks
      - major
-     - The layout script reads its sizes and nets from circuits/, so a patched circuit file gives a patched layout once ``make layout`` runs, as the layout fault does (``build = "make layout"``). The models configuration still simulates int1's schematic, so the circuit faults reach its decks directly
+     - The layout script reads its sizes and nets from circuits/, so a patched circuit file gives a patched layout once ``make layout`` runs, as the layout fault does (``build = "make layout"``). The models configuration simulates the extracted int1, and each int1 circuit fault there rebuilds the layout the same way
      - the faults check of both configurations
-     - yes, for the schematic decks
+     - yes
    * - P4
      - A row with samples and no corners runs at tt only
      - major
