@@ -18,9 +18,9 @@ run_logged = $(1) > $(2) 2>&1 || { cat $(2) >&2; exit 1; }
 
 VIN_FS ?= 0.3
 
-.PHONY: build dwa_cosim dwa_tb dwa_lint test modulator layout layout_png crossings clean
+.PHONY: build dwa_cosim dwa_tb dwa_lint test modulator layout extracted layout_png crossings clean
 
-build: dwa_cosim layout
+build: dwa_cosim layout extracted
 
 # LOGIC
 dwa_cosim: $(DWA_BUILD)/dwa.so
@@ -56,8 +56,17 @@ dwa_tb: dwa_lint $(DWA_BUILD)/tb/Vdwa_tb $(DWA_BUILD)/reset_tb.vvp
 # LAYOUT
 # int1 drawn from circuits/*.sp by the kit's PCells; signoff/int1.toml checks it
 INT1_GDS := $(BUILD)/gds/int1.gds
+INT1_NETLIST := $(BUILD)/netlist/int1.spice
 
 layout: $(INT1_GDS)
+
+# int1 extracted by signoff (capacitance only), each drawn MOS back to one multi-finger device
+extracted: $(INT1_NETLIST)
+
+$(INT1_NETLIST): $(INT1_GDS) scripts/merge_fingers.py
+	@mkdir -p $(dir $@)
+	@$(call run_logged,signoff extract signoff/int1.toml int1,$(BUILD)/netlist/extract.log)
+	@$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/int1.spice -o $@
 
 $(INT1_GDS): scripts/layout_int1.py $(wildcard circuits/*.sp)
 	@mkdir -p $(dir $@)
@@ -73,7 +82,7 @@ test: dwa_cosim
 
 # WHOLE MODULATOR
 # one DC input at the typical corner, about half an hour of CPU time
-modulator: dwa_cosim
+modulator: dwa_cosim extracted
 	signoff sim signoff/tailorsigma.toml modulator_dc --corner tt --at vin_fs=$(VIN_FS)
 
 # CROSSINGS
@@ -83,4 +92,4 @@ crossings: dwa_cosim
 	signoff run crossings/crossings.toml --out $(BUILD)/signoff/crossings
 
 clean:
-	rm -rf $(DWA_BUILD) $(BUILD)/gds
+	rm -rf $(DWA_BUILD) $(BUILD)/gds $(BUILD)/extracted $(BUILD)/netlist
