@@ -6,13 +6,13 @@ xmb1 vbtail ibias vss vss sg13_lv_nmos w=2u l=1u $ 2.6 uA at tt
 xmb2 vbload ibias vss vss sg13_lv_nmos w=2u l=1u $ 2.6 uA into the replica
 xmb3 vbpcas ibias vss vss sg13_lv_nmos w=2u l=1u $ 2.2 uA into xmb5
 xmb4 vbtail vbtail vdd vdd sg13_lv_pmos w=2u l=1u $ 1/28 of the tail and 1:1 with the booster sources
-xmb5 vbpcas vbpcas vdd vdd sg13_lv_pmos w=1u l=5u $ long for 0.83 V of Vsg, which leaves xm9 and xm10 0.3 V across them
+xmb5 vbpcas vbpcas vdd vdd sg13_lv_pmos w=0.5u l=1.4u $ its Vsg follows the loads' Vdsat, so xm9 keeps 1.3 to 1.5 times its Vdsat at every corner
 
 * LOAD REPLICA
 * The replica runs at the load current density, because the switched-capacitor CMFB copies vbload to cmfb
 * and any replica error shows up directly as output common-mode error.
 xmr1 lr vbload vdd vdd sg13_lv_pmos w=2u l=1u $ 1/28 of xm9 at 1/26 of its current
-xmr2 vbload vbpcas lr vdd sg13_lv_pmos w=2u l=0.5u $ 1/28 of xm11
+xmr2 vbload vbpcas lr vdd sg13_lv_pmos w=4u l=0.5u $ 1/28 of xm11
 
 * INPUT PAIR
 * Wide devices are split into fingers of 5 um or less, because PSP simulates one wide finger far
@@ -40,6 +40,6 @@ xmg4 gcn vbtail vdd vdd sg13_lv_pmos w=2u l=1u $ 1:1 with xmb4
 * PMOS LOADS
 xm9 lp cmfb vdd vdd sg13_lv_pmos w=56u l=1u ng=14 $ scaled with xmt, so the replica keeps its current density
 xm10 ln cmfb vdd vdd sg13_lv_pmos w=56u l=1u ng=14 $ as xm9
-xm11 outp vbpcas lp vdd sg13_lv_pmos w=56u l=0.5u ng=14 $ first guess, the width of xm9 at half its length
-xm12 outn vbpcas ln vdd sg13_lv_pmos w=56u l=0.5u ng=14 $ as xm11
+xm11 outp vbpcas lp vdd sg13_lv_pmos w=112u l=0.5u ng=28 $ wide for a low Vdsat, so it stays saturated with x1p at 0.8 V, see dac_gain_ff_hot
+xm12 outn vbpcas ln vdd sg13_lv_pmos w=112u l=0.5u ng=28 $ as xm11
 .ends ota1
