@@ -65,7 +65,7 @@ extracted: $(INT1_NETLIST)
 
 $(INT1_NETLIST): $(INT1_GDS) scripts/merge_fingers.py
 	@mkdir -p $(dir $@)
-	@$(call run_logged,signoff extract signoff/int1.toml int1,$(BUILD)/netlist/extract.log)
+	@$(call run_logged,signoff extract signoff/int1.toml int1 -D netlist= --out $(BUILD)/signoff/extract,$(BUILD)/netlist/extract.log)
 	@$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/int1.spice -o $@
 
 $(INT1_GDS): scripts/layout_int1.py $(wildcard circuits/*.sp)
