@@ -115,3 +115,7 @@ CM margins 80.6, 73.9 and 81.0 degrees (schematic). In the dac_gain copy at tt t
 sat at 0.14 V in p2, so both outputs had fallen out of the NMOS cascodes' range. The gate area on
 cmfb is four times that of attempt 2, which slows the SC CMFB (200 fF Cc) against the bench's
 start state, but we did not analyse it further. The change was reverted, and attempt 2 stands.
+
+On the merged extracted netlist that the sign-off now simulates (doc/notes/int1_extracted_fingers.md)
+the same OTA1 reads 0.074% at tt, 0.085% at ss_cold and 0.094% at ff_hot (`signoff sim
+signoff/tailorsigma.toml dac_gain --corner X` after `make extracted`).

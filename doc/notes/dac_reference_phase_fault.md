@@ -10,11 +10,18 @@ A deck made from the `dac_gain` run at tt with the slip in place (outside the pr
 k = 8 cycle, 10 ps steps) shows why. p2 crosses 0.95 V, where the top-plate NMOS with its source near
 0.6 V is off, 44 ps before it crosses 0.6 V, and the NAND output that drives the PMOS reference
 switch crosses 0.6 V 81 ps after that. The references therefore still open about 0.12 ns after the
-top plates, whose charge is then held, so their turn-off charge cannot reach Cf1. The slip is
-harmless in this circuit, and the fault stays listed as not caught rather than being reworded.
+top plates, whose charge is then held, so their turn-off charge cannot reach Cf1. On the
+schematic int1 of that time the slip did no measurable harm, and the fault was listed as not
+caught.
+
+On the extracted int1 with the wider OTA1 cascodes (doc/notes/dac_gain_ff_hot.md) the slip does
+show, though weakly: dac_gain reads 0.087% at tt with it against 0.074% without, and 0.110% at
+ff_hot against 0.094%, where it fails the row (`signoff sim signoff/tailorsigma.toml dac_gain`
+on a patched copy and on the clean tree, after `make extracted`). The margin is small, because the
+references still open after the top plates. Each of these runs is one deck at one corner.
 
 The hazard of the plan's review is real when the order is reversed. With the two p2 phases swapped
 at int1 (the DAC on p2 and the top-plate switches on p2d, tests/faults/dac_p2_phases_swapped.patch)
 the references open 3 ns before the top plates, and `dac_gain` reads 1.37% at tt, with a turn-off
 share of 1.44% (`signoff sim signoff/tailorsigma.toml dac_gain --corner tt` on a patched copy,
-schematic int1). That fault fails the row.
+schematic int1). That fault fails the row by a wide margin.
