@@ -14,3 +14,5 @@ with the whole array, and its weight is the top-plate step over its own bottom-p
 from settled node voltages. Charge on the floating top plate is conserved exactly by the solver, so
 without mismatch the sixteen ratios agree within 1e-6 (`signoff sim signoff/tailorsigma.toml
 dac_weights --corner tt`, schematic).
+
+The int1 bench that replaced this one is described in dac_weights_extracted.md.
