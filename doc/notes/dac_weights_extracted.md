@@ -26,8 +26,10 @@ one unit (Vref Cu / Cf1 a side).
   motion through the OTA's input charge and the vg parasitics, and reads 0.1 to 0.35% on the first
   units, with opposite signs on the two sides. The script therefore removes, on each side, the
   least-squares fit of the eight charges to a constant and to the cycle's x1 and vg common-mode
-  steps. On the schematic, where every unit is equal, that leaves at most 0.006%. The differential
-  weight (wp + wn) / 2 needs no fit and agrees within 0.003%.
+  steps. On the schematic at tt, where every unit is equal, the largest weight is then 0.0085% and
+  the largest differential weight (wp + wn) / 2 is 0.0018% (`signoff sim
+  signoff/tailorsigma.toml dac_weights --corner tt --samples 0 --schematic`,
+  /work/runs/weights_tt_schematic).
 
 The fit also removes the part of the true weights that lies along the two common-mode steps. For
 random weights this is on average two sevenths of their variance, so the 20-seed figures read about
@@ -51,6 +53,19 @@ differential part stays under 0.003%, so the modulator sees almost none of it.
 The limit of dac_unit_layout is 0.1%. The random mismatch of one 250 um2 unit is 0.063% (sigma),
 and the layout's own error should stay well below it, so that the 20-seed row measures the kit's
 mismatch. The drawn array reads 0.034% at worst.
+
+With mismatch, `signoff sim signoff/tailorsigma.toml dac_weights --corner tt --samples 20 -j 2`
+(/work/runs/weights_samples, extracted) gives:
+
+| figure | 20 seeds at tt |
+|---|---|
+| unit_spread_pct | 0.073 to 0.158 (seed 11), against the row's 0.25 |
+| sigma of one unit's weight, pooled over the 16 | 0.049 |
+| differential_spread_pct | 0.032 to 0.108 |
+| x1_step_max_mv | 0.07 to 1.03 |
+
+The kit gives 0.063% for one unit. Taking each side's mean away leaves sqrt(7/8) of that and the fit
+sqrt(5/7) of the rest, 0.050% together, which matches the 0.049% measured.
 
 ## Resolution and cost
 
