@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 UNITS = 8
-FIRST_CYCLE = 2
+FIRST_CYCLE = 10
 CS_OVER_CF1 = 0.5
 UNITS_IN_CF1 = 16
 # a cycle whose x1 moves by more than a quarter of one unit's step did not balance the input
@@ -30,7 +30,7 @@ def read_log(path):
 
 
 def side_charges(end_of_p1, end_of_p2):
-    """Each side's charge into Cf1 in every measured cycle, in volts on Cf1, and the CM motion."""
+    """Each side's charge into Cf1 in every measured cycle, in volts on Cf1, and the x1 steps."""
     cycles = range(FIRST_CYCLE, FIRST_CYCLE + UNITS)
     a = np.array([end_of_p1[j] for j in range(FIRST_CYCLE, FIRST_CYCLE + UNITS + 1)])
     b = np.array([end_of_p2[j] for j in cycles])
@@ -43,17 +43,8 @@ def side_charges(end_of_p1, end_of_p2):
     charge_p = np.diff(on_cf1_p) - CS_OVER_CF1 * (b[:, 0] - vcmi[:-1])
     charge_n = np.diff(on_cf1_n) - CS_OVER_CF1 * (b[:, 1] - vcmi[:-1])
 
-    x1_cm_step = np.diff((x1p + x1n) / 2)
-    vg_cm_step = np.diff((vgp + vgn) / 2)
     x1_step = np.diff(x1p - x1n)
-    return charge_p, charge_n, x1_cm_step, vg_cm_step, x1_step
-
-
-def remove_common_mode(charge, x1_cm_step, vg_cm_step):
-    """Least-squares residual of one side's charges against a constant and the two CM steps."""
-    basis = np.column_stack([np.ones(len(charge)), x1_cm_step, vg_cm_step])
-    coefficients, *_ = np.linalg.lstsq(basis, charge, rcond=None)
-    return charge - basis @ coefficients
+    return charge_p, charge_n, x1_step
 
 
 def main():
@@ -66,8 +57,8 @@ def main():
         print("dac_weights: readings missing from run.log, no figure", file=sys.stderr)
         return 1
 
-    charge_p, charge_n, x1_cm_step, vg_cm_step, x1_step = side_charges(end_of_p1, end_of_p2)
-    if not all(np.all(np.isfinite(v)) for v in (charge_p, charge_n, x1_cm_step, vg_cm_step)):
+    charge_p, charge_n, x1_step = side_charges(end_of_p1, end_of_p2)
+    if not all(np.all(np.isfinite(v)) for v in (charge_p, charge_n, x1_step)):
         print("dac_weights: a reading is not a number, no figure", file=sys.stderr)
         return 1
     worst_step = float(np.max(np.abs(x1_step)))
@@ -78,14 +69,16 @@ def main():
 
     # A selected unit moves the p side down by Vref Cu / Cf1 and the n side up by as much.
     unit_step = (vref["vref_p"] - vref["vref_n"]) / UNITS_IN_CF1
-    weight_p = -100 * remove_common_mode(charge_p, x1_cm_step, vg_cm_step) / unit_step
-    weight_n = 100 * remove_common_mode(charge_n, x1_cm_step, vg_cm_step) / unit_step
+    weight_p = -100 * (charge_p - np.mean(charge_p)) / unit_step
+    weight_n = 100 * (charge_n - np.mean(charge_n)) / unit_step
 
     for unit in range(UNITS):
         print(f"w{unit}p_pct = {weight_p[unit]:.5f}")
     for unit in range(UNITS):
         print(f"w{unit}n_pct = {weight_n[unit]:.5f}")
     differential = (weight_p + weight_n) / 2
+    for unit in range(UNITS):
+        print(f"w{unit}d_pct = {differential[unit]:.5f}")
     print(f"differential_spread_pct = {float(np.max(np.abs(differential))):.5f}")
     spread = float(max(np.max(np.abs(weight_p)), np.max(np.abs(weight_n))))
     if not math.isfinite(spread):

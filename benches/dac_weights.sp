@@ -32,16 +32,17 @@ vin inn_src 0 {vcm + 0.225}
 rin inn_src inn 500
 
 * SELECTION
-* Unit k is selected in cycle k + 2, and units 6 and 7 also in the two warm-up cycles. Each
-* selection changes 50 ns into p1.
+* Unit k is selected in cycle k + 10 after ten warm-up cycles that select one unit each, so the x1
+* and vg common modes have settled to a few tenths of a mV a cycle before the measured cycles.
+* Each selection changes 50 ns into p1.
 vs0 s0 0 pulse(0 {vdd} {2*tper+50e-9} 1n 1n {tper-1e-9} {8*tper})
 vs1 s1 0 pulse(0 {vdd} {3*tper+50e-9} 1n 1n {tper-1e-9} {8*tper})
 vs2 s2 0 pulse(0 {vdd} {4*tper+50e-9} 1n 1n {tper-1e-9} {8*tper})
 vs3 s3 0 pulse(0 {vdd} {5*tper+50e-9} 1n 1n {tper-1e-9} {8*tper})
 vs4 s4 0 pulse(0 {vdd} {6*tper+50e-9} 1n 1n {tper-1e-9} {8*tper})
 vs5 s5 0 pulse(0 {vdd} {7*tper+50e-9} 1n 1n {tper-1e-9} {8*tper})
-vs6 s6 0 pulse(0 {vdd} 50n 1n 1n {tper-1e-9} {8*tper})
-vs7 s7 0 pulse(0 {vdd} {tper+50e-9} 1n 1n {tper-1e-9} {8*tper})
+vs6 s6 0 pulse(0 {vdd} {0*tper+50e-9} 1n 1n {tper-1e-9} {8*tper})
+vs7 s7 0 pulse(0 {vdd} {1*tper+50e-9} 1n 1n {tper-1e-9} {8*tper})
 rs0 s0 sel0 100
 rs1 s1 sel1 100
 rs2 s2 sel2 100
@@ -90,13 +91,13 @@ cyn yn 0 0.3p
 
 .control
 save v(x1p) v(x1n) v(xi.vgp) v(xi.vgn) v(vcmi) v(vrefp) v(vrefn)
-let tend = 10 * tper + 150e-9
+let tend = 18 * tper + 150e-9
 tran 0.1n $&tend 0 1n
 
 * READINGS
 * x1 and vg at the end of each p1 from the first measured cycle on, where int2 and the summer sample
 * x1, and vg at the end of each p2. benches/dac_weights.py turns them into weights.
-foreach j 2 3 4 5 6 7 8 9 10
+foreach j 10 11 12 13 14 15 16 17 18
   let ta = $j * tper + 148e-9
   meas tran x1p_a find v(x1p) at=$&ta
   meas tran x1n_a find v(x1n) at=$&ta
@@ -104,7 +105,7 @@ foreach j 2 3 4 5 6 7 8 9 10
   meas tran vgn_a find v(xi.vgn) at=$&ta
   meas tran vcmi_a find v(vcmi) at=$&ta
   echo "weights_p1 $j $&x1p_a $&x1n_a $&vgp_a $&vgn_a $&vcmi_a"
-  if $j < 10
+  if $j < 18
     let tb = $j * tper + 311e-9
     meas tran vgp_b find v(xi.vgp) at=$&tb
     meas tran vgn_b find v(xi.vgn) at=$&tb

@@ -21,19 +21,16 @@ one unit (Vref Cu / Cf1 a side).
   bottom plate couples 8.3 fF to vgn, and its 0.525 V swing in p2 was counted as n-side charge.
   p1 takes that charge back, so at the end of p1, where int2 and the summer sample x1, it is gone.
   The bench now reads from the end of one p1 to the end of the next.
-- **The common mode still moves.** Even from the .ic values, the x1 and vg common modes move by 10
-  to 40 mV over the eight measured cycles. Each side's single-ended charge picks up part of that
-  motion through the OTA's input charge and the vg parasitics, and reads 0.1 to 0.35% on the first
-  units, with opposite signs on the two sides. The script therefore removes, on each side, the
-  least-squares fit of the eight charges to a constant and to the cycle's x1 and vg common-mode
-  steps. On the schematic at tt, where every unit is equal, the largest weight is then 0.0085% and
-  the largest differential weight (wp + wn) / 2 is 0.0018% (`signoff sim
-  signoff/tailorsigma.toml dac_weights --corner tt --samples 0 --schematic`,
-  /work/runs/weights_tt_schematic).
-
-The fit also removes the part of the true weights that lies along the two common-mode steps. For
-random weights this is on average two sevenths of their variance, so the 20-seed figures read about
-15% low in sigma. Ten or more warm-up cycles would make the fit unnecessary, at about 10 CPU s each.
+- **The common mode still moved.** With two warm-up cycles the x1 and vg common modes still moved
+  by 10 to 40 mV over the eight measured cycles. Each side's single-ended charge picked up part of
+  that motion through the OTA's input charge and the vg parasitics, and read 0.1 to 0.35% on the
+  first units, with opposite signs on the two sides. A least-squares fit of each side's charges to
+  the common-mode steps removed it, but it also removed part of the true weights, and with them
+  two sevenths of the variance of random weights, so the mismatch figures read low. The bench now
+  runs ten warm-up cycles, each with one unit selected, and takes the weights as read. On the
+  schematic at tt, where every unit is equal, the largest weight is then 0.0115% and the largest
+  differential weight (wp + wn) / 2 0.0031% (`signoff sim signoff/tailorsigma.toml dac_weights
+  --corner tt --samples 0 --schematic`). That is the error of the method.
 
 ## Results
 
