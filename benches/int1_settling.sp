@@ -69,8 +69,9 @@ cyn yn 0 0.3p
 * INITIAL STATE
 * Every switch is open at t = 0 and the operating point cannot see either SC CMFB, so floating nodes
 * get rshunt and both cmfb nodes start from fits over the three corner supplies. The int1 fit is the
-* level that its CMFB settles to in the int1_stability operating point.
-.option rshunt=1e12
+* level that its CMFB settles to in the int1_stability operating point. At rshunt=1e12 the operating
+* point fails, and ngspice's transient fallback drops every .ic and starts x1 about 400 mV low.
+.option rshunt=1e10
 .ic v(x1p)={vcm} v(x1n)={vcm} v(xi.vgp)=0.25 v(xi.vgn)=0.25 v(xi.cmfb)={0.6877 + 1.125*(vdd - 1.2) + 0.113*(vdd - 1.2)**2}
 + v(x2p)={vcm} v(x2n)={vcm} v(xint2.gp)=0.25 v(xint2.gn)=0.25 v(xint2.cmfb)={0.679 + 1.44*(vdd - 1.2)}
 
