@@ -118,4 +118,7 @@ start state, but we did not analyse it further. The change was reverted, and att
 
 On the merged extracted netlist that the sign-off now simulates (doc/notes/int1_extracted_fingers.md)
 the same OTA1 reads 0.074% at tt, 0.085% at ss_cold and 0.094% at ff_hot (`signoff sim
-signoff/tailorsigma.toml dac_gain --corner X` after `make extracted`).
+signoff/tailorsigma.toml dac_gain --corner X` after `make extracted`). The deck then still started
+from a failed operating point, whose transient fallback drops the .ic lines, so x1 began about
+400 mV low and its common mode had not settled by the measured cycle. With rshunt=1e10 the
+operating point converges, and the row reads 0.085%, 0.089% and 0.095%.

@@ -15,8 +15,8 @@ schematic int1 of that time the slip did no measurable harm, and the fault was l
 caught.
 
 On the extracted int1 with the wider OTA1 cascodes (doc/notes/dac_gain_ff_hot.md) the slip does
-show, though weakly: dac_gain reads 0.087% at tt with it against 0.074% without, and 0.110% at
-ff_hot against 0.094%, where it fails the row (`signoff sim signoff/tailorsigma.toml dac_gain`
+show, though weakly: dac_gain reads 0.089% at tt with it against 0.085% without, and 0.110% at
+ff_hot against 0.095%, where it fails the row (`signoff sim signoff/tailorsigma.toml dac_gain`
 on a patched copy and on the clean tree, after `make extracted`). The margin is small, because the
 references still open after the top plates. Each of these runs is one deck at one corner.
 
@@ -24,4 +24,5 @@ The hazard of the plan's review is real when the order is reversed. With the two
 at int1 (the DAC on p2 and the top-plate switches on p2d, tests/faults/dac_p2_phases_swapped.patch)
 the references open 3 ns before the top plates, and `dac_gain` reads 1.37% at tt, with a turn-off
 share of 1.44% (`signoff sim signoff/tailorsigma.toml dac_gain --corner tt` on a patched copy,
-schematic int1). That fault fails the row by a wide margin.
+schematic int1), and 0.98% on the extracted int1 of the sign-off. That fault fails the row by a
+wide margin.
