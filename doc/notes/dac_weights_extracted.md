@@ -34,39 +34,32 @@ one unit (Vref Cu / Cf1 a side).
 
 ## Results
 
-All figures are from the extracted int1 (parasitics "c"), built by `make layout`, without mismatch,
-with `signoff sim signoff/tailorsigma.toml dac_weights --corner CORNER --samples 0 -j 1`.
+All figures are from the extracted int1 (parasitics "c", fingers merged, `make extracted`), with
+`signoff sim signoff/tailorsigma.toml dac_weights --corner CORNER`, ten warm-up cycles.
 
-| corner | run | unit_spread_pct | largest unit | differential_spread_pct |
-|---|---|---|---|---|
-| tt | /work/runs/weights_tt | 0.0193 | w3p +0.019, w3n -0.019 | 0.0020 |
-| ss_cold | /work/runs/weights_v4_ss_cold | 0.0201 | w3p +0.020, w3n -0.019 | 0.0026 |
-| ff_hot | /work/runs/weights_ff_hot | 0.0339 | w3p +0.034, w3n -0.029 | 0.0025 |
+| corner | unit_spread_pct | differential_spread_pct |
+|---|---|---|
+| tt | 0.0207 | 0.0032 |
+| ss_cold | 0.0208 | 0.0023 |
+| ff_hot | 0.0295 | 0.0027 |
+| tt, schematic | 0.0115 | 0.0031 |
 
-The same pattern appears at every corner: unit 3 reads about +0.02 to +0.03% on the p side and as much
-below on the n side, and unit 2 about 0.015% the other way. Both come from the drawn array. Their
-differential part stays under 0.003%, so the modulator sees almost none of it.
+At every corner unit 3 reads about +0.02% on the p side and as much below on the n side, and unit 2
+about 0.015% the other way, from the drawn array. Their differential part stays under 0.003%, so
+the modulator sees almost none of it.
 
 The limit of dac_unit_layout is 0.1%. The random mismatch of one 250 um2 unit is 0.063% (sigma),
-and the layout's own error should stay well below it, so that the 20-seed row measures the kit's
-mismatch. The drawn array reads 0.034% at worst.
+and the layout's own error should stay well below it, so that the 20-seed rows measure the kit's
+mismatch.
 
-With mismatch, `signoff sim signoff/tailorsigma.toml dac_weights --corner tt --samples 20 -j 2`
-(/work/runs/weights_samples, extracted) gives:
-
-| figure | 20 seeds at tt |
-|---|---|
-| unit_spread_pct | 0.073 to 0.158 (seed 11), against the row's 0.25 |
-| sigma of one unit's weight, pooled over the 16 | 0.049 |
-| differential_spread_pct | 0.032 to 0.108 |
-| x1_step_max_mv | 0.07 to 1.03 |
-
-The kit gives 0.063% for one unit. Taking each side's mean away leaves sqrt(7/8) of that and the fit
-sqrt(5/7) of the rest, 0.050% together, which matches the 0.049% measured.
+With mismatch, 20 seeds at tt (`--corner tt`, the rows with samples), unit_spread_pct reads 0.100
+to 0.194% (seed 3) against the row's 0.25%, and differential_spread_pct 0.036 to 0.117% (seed 9)
+against 0.18%.
 
 ## Resolution and cost
 
-At tt the same deck was run once outside signoff at reltol 1e-4 and at 1e-5 (the run.sp of
-/work/runs/weights_tt, ngspice 45, one thread). The 16 weights agree within 0.0053%, and
-unit_spread_pct reads 0.0193 and 0.0182%. One run costs 96 CPU s at 1e-4, the 12 s of the kit's
-.lib included, and 166 s at 1e-5.
+The tolerance was checked on the first version of the deck, with two warm-up cycles: its tt deck,
+as `signoff sim` writes it, was run in ngspice with one thread at reltol 1e-4 and at 1e-5. The 16
+weights agreed within 0.0053%, and unit_spread_pct read 0.0193 and 0.0182%. That run cost 96 CPU s
+at 1e-4, the 12 s of the kit's .lib included, and 166 s at 1e-5. The present deck runs 18 cycles
+instead of 10 at 1e-4, which takes about 1.7 times as long.
