@@ -43,3 +43,19 @@ neither a gain error, which would grow with u, nor an offset, which would show a
 follows the sign of u, such as a charge that depends on which reference most units take, fits
 these figures. The block bench cannot show it, because its single step does not repeat the loop's
 mix of codes. This is where the search goes next.
+
+## After the OTA1 cascode change
+
+The wider PMOS cascodes with their lower bias (doc/notes/dac_gain_ff_hot.md) keep OTA1's loads
+saturated over the x1 swing. With them, and int1 simulated from its merged extracted netlist, the
+four tt points read as follows (`signoff sim signoff/tailorsigma.toml modulator_dc --corner tt`,
+before the comparator change):
+
+| corner | -0.5 | 0 | 0.3 | 0.5 |
+|---|---|---|---|---|
+| tt | 0.121 | 0.031 | 0.025 | 0.060 |
+
+The error that followed the sign of u is gone at 0.3 and has halved at -0.5, so most of it was
+OTA1's gain falling where the cascodes left saturation, which the single step of the block bench
+reached only at ff_hot. What is left is within the 0.195% that a 256-cycle mean resolves, and the
+model's gain-versus-output polynomial will carry it.
