@@ -57,5 +57,5 @@ before the comparator change):
 
 The error that followed the sign of u is gone at 0.3 and has halved at -0.5, so most of it was
 OTA1's gain falling where the cascodes left saturation, which the single step of the block bench
-reached only at ff_hot. What is left is within the 0.195% that a 256-cycle mean resolves, and the
-model's gain-versus-output polynomial will carry it.
+reached only at ff_hot. What is left, 0.121% at -0.5, is not isolated yet. The
+model's gain-versus-output polynomial and step errors per code are meant to reproduce it.
