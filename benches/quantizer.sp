@@ -59,6 +59,14 @@ rbrise brise 0 1meg
 rbfire bfire 0 1meg
 rbfall bfall 0 1meg
 
+* SR HOLD START
+* The operating point leaves every SR hold at its metastable midpoint, because pl is low and both
+* of its inputs are high. At ff, 85 C and 1.08 V the holds then resolve about 8 ns into each
+* transient, before the first breakpoint, and the PSP overshoot stops the run, so each hold starts
+* from a set state.
+.ic v(xq.xc1.q)=0 v(xq.xc2.q)=0 v(xq.xc3.q)=0 v(xq.xc4.q)=0
+.ic v(xq.xc5.q)=0 v(xq.xc6.q)=0 v(xq.xc7.q)=0 v(xq.xc8.q)=0
+
 * INPUT
 * The control section rewrites both sources before each transient with one level a cycle.
 vinp inp_src 0 pwl(0 {vcm})
