@@ -1,32 +1,41 @@
 .subckt comparator inp inn refp refn pl plb d pbias vdd vss
 
 * PREAMP TAILS
-xmta sa pbias vdd vdd sg13_lv_pmos w=2u l=1u $ L 1 um for tail output resistance
-xmtb sb pbias vdd vdd sg13_lv_pmos w=2u l=1u $ L 1 um for tail output resistance
+xmta sa pbias vdd vdd sg13_lv_pmos w=8u l=4u $ 32 um2: a tail mismatch scales the outer trip points, where both pairs are steered
+xmtb sb pbias vdd vdd sg13_lv_pmos w=8u l=4u $ as xmta
 
 * DIFFERENTIAL-DIFFERENCE INPUT
 * the reference pair is cross-wired, so pa - na follows (inp - inn) - (refp - refn)
-xm1 na inp sa vdd sg13_lv_pmos w=7u l=1u $ 7 um2 a device: 0.83 mV sigma, inside the 2.8 mV preamp budget for four devices
-xm2 pa inn sa vdd sg13_lv_pmos w=7u l=1u $ as xm1
-xm3 pa refp sb vdd sg13_lv_pmos w=7u l=1u $ as xm1
-xm4 na refn sb vdd sg13_lv_pmos w=7u l=1u $ as xm1
+xm1 na inp sa vdd sg13_lv_pmos w=10u l=1u $ 10 um2 on the summing node: more area lowers g as fast as it lowers the offset
+xm2 pa inn sa vdd sg13_lv_pmos w=10u l=1u $ as xm1
+
+* Each reference device is four copies of xm1, two in series and two in parallel. That gives four
+* times the area with the same W/L and the same short-channel threshold as xm1, so the two pairs
+* keep equal gm at every corner. A single device of twice the length had 3% less gm than xm1 at tt,
+* and the difference moved the ff_hot and ss_cold trip points by several percent.
+xm3a pa refp m3a vdd sg13_lv_pmos w=10u l=1u
+xm3b m3a refp sb vdd sg13_lv_pmos w=10u l=1u
+xm3c pa refp m3c vdd sg13_lv_pmos w=10u l=1u
+xm3d m3c refp sb vdd sg13_lv_pmos w=10u l=1u
+xm4a na refn m4a vdd sg13_lv_pmos w=10u l=1u
+xm4b m4a refn sb vdd sg13_lv_pmos w=10u l=1u
+xm4c na refn m4c vdd sg13_lv_pmos w=10u l=1u
+xm4d m4c refn sb vdd sg13_lv_pmos w=10u l=1u
 
 * PREAMP LOADS
-* cross-coupled devices cancel two thirds of the diode conductance, for a gain near 4
-xmld1 pa pa vss vss sg13_lv_nmos w=1.5u l=6u $ long diode load, low gm for a preamp gain near 4
-xmld2 na na vss vss sg13_lv_nmos w=1.5u l=6u $ as xmld1
-xmlx1 pa na vss vss sg13_lv_nmos w=1u l=6u $ two thirds of the diode width, cancels that much conductance
-xmlx2 na pa vss vss sg13_lv_nmos w=1u l=6u $ as xmlx1
+* rppd loads in place of NMOS diodes, whose threshold mismatch was as large as the input pair's
+xrl1 pa vss vss rppd w=0.5u l=257u $ about 130 kohm: pa near 0.34 V at tt, which leaves the input pair in saturation at ff_hot
+xrl2 na vss vss rppd w=0.5u l=257u $ as xrl1
 
 * LATCH
 * PMOS-input StrongARM, reset low while pl is low
 xmlt s plb vdd vdd sg13_lv_pmos w=8u l=0.13u $ wide latch tail for fast regeneration
-xmi1 x1 pa s vdd sg13_lv_pmos w=8u l=0.26u $ 8/0.26: latch input gain with low kickback to pa
-xmi2 x2 na s vdd sg13_lv_pmos w=8u l=0.26u $ as xmi1
-xmp1 o1 o2 x1 vdd sg13_lv_pmos w=2u l=0.13u $ minimum cross-coupled pair, low load on the regeneration
-xmp2 o2 o1 x2 vdd sg13_lv_pmos w=2u l=0.13u $ as xmp1
-xmn1 o1 o2 vss vss sg13_lv_nmos w=1u l=0.13u $ minimum cross-coupled pair
-xmn2 o2 o1 vss vss sg13_lv_nmos w=1u l=0.13u $ as xmn1
+xmi1 x1 pa s vdd sg13_lv_pmos w=16u l=0.5u $ 8 um2: the latch offset divided by the preamp gain of about 4 stays near 0.6 mV
+xmi2 x2 na s vdd sg13_lv_pmos w=16u l=0.5u $ as xmi1
+xmp1 o1 o2 x1 vdd sg13_lv_pmos w=4u l=0.26u $ 1 um2 cross-coupled pair, four times the minimum area for matching
+xmp2 o2 o1 x2 vdd sg13_lv_pmos w=4u l=0.26u $ as xmp1
+xmn1 o1 o2 vss vss sg13_lv_nmos w=2u l=0.5u $ 1 um2, NMOS mismatch is the latch's largest term at minimum size
+xmn2 o2 o1 vss vss sg13_lv_nmos w=2u l=0.5u $ as xmn1
 xmr1 o1 plb vss vss sg13_lv_nmos w=0.5u l=0.13u $ minimum reset switch
 xmr2 o2 plb vss vss sg13_lv_nmos w=0.5u l=0.13u $ minimum reset switch
 xmr3 x1 plb vss vss sg13_lv_nmos w=0.5u l=0.13u $ minimum reset switch

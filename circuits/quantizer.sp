@@ -3,28 +3,30 @@
 * BIAS
 xmb1 ibias ibias vss vss sg13_lv_nmos w=2u l=1u $ 1:1 copy of the 5 uA reference
 xmb2 pbias ibias vss vss sg13_lv_nmos w=2u l=1u $ 1:1 copy to the preamp tail bias
-xmb3 pbias pbias vdd vdd sg13_lv_pmos w=4u l=1u $ diode for the PMOS tails, L 1 um as they are
+xmb3 pbias pbias vdd vdd sg13_lv_pmos w=16u l=4u $ diode for the PMOS tails, L 4 um as they are
 
 * REFERENCE LADDER
 * Equal 2 um units between the taps keep the spacings matched and proportional to vrefp - vrefn.
-* One unit is g Vref / 16 at 10 uA with g = 0.105, the summer gain measured with the comparators
-* attached, and vcmq sits at 0.375 V for the PMOS preamps at 1.08 V.
-xrtop vrefp tp7 vss rppd w=1u l=193.3u
-xr7a tp7 n7 vss rppd w=2u l=2.77u
-xr7b n7 tp5 vss rppd w=2u l=2.77u
-xr5a tp5 n5 vss rppd w=2u l=2.77u
-xr5b n5 tp3 vss rppd w=2u l=2.77u
-xr3a tp3 n3 vss rppd w=2u l=2.77u
-xr3b n3 tp1 vss rppd w=2u l=2.77u
-xr1p tp1 vcmq vss rppd w=2u l=2.77u
-xr1n vcmq tn1 vss rppd w=2u l=2.77u
-xr3c tn1 m3 vss rppd w=2u l=2.77u
-xr3d m3 tn3 vss rppd w=2u l=2.77u
-xr5c tn3 m5 vss rppd w=2u l=2.77u
-xr5d m5 tn5 vss rppd w=2u l=2.77u
-xr7c tn5 m7 vss rppd w=2u l=2.77u
-xr7d m7 tn7 vss rppd w=2u l=2.77u
-xrbot tn7 vrefn vss rppd w=1u l=18.2u
+* One unit is g Vref / 16 at 10 uA with g = 0.118, taken from the trip points with the comparators
+* attached. The measured g is 0.116 at tt and 0.121 at ss_cold, and the unit sits slightly above tt
+* so that the ss_cold trip points stay inside their row. vcmq sits at 0.375 V for the PMOS preamps
+* at 1.08 V.
+xrtop vrefp tp7 vss rppd w=1u l=191.96u
+xr7a tp7 n7 vss rppd w=2u l=3.15u
+xr7b n7 tp5 vss rppd w=2u l=3.15u
+xr5a tp5 n5 vss rppd w=2u l=3.15u
+xr5b n5 tp3 vss rppd w=2u l=3.15u
+xr3a tp3 n3 vss rppd w=2u l=3.15u
+xr3b n3 tp1 vss rppd w=2u l=3.15u
+xr1p tp1 vcmq vss rppd w=2u l=3.15u
+xr1n vcmq tn1 vss rppd w=2u l=3.15u
+xr3c tn1 m3 vss rppd w=2u l=3.15u
+xr3d m3 tn3 vss rppd w=2u l=3.15u
+xr5c tn3 m5 vss rppd w=2u l=3.15u
+xr5d m5 tn5 vss rppd w=2u l=3.15u
+xr7c tn5 m7 vss rppd w=2u l=3.15u
+xr7d m7 tn7 vss rppd w=2u l=3.15u
+xrbot tn7 vrefn vss rppd w=1u l=16.87u
 
 * VCMQ DECOUPLING
 xcdq vcmq vss cap_cmim w=36.5u l=36.5u $ 2 pF holds vcmq against the summer's p2 charge
