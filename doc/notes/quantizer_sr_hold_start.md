@@ -11,7 +11,6 @@ reach that point.
 The bench now sets q = 0 in each comparator with .ic, so the operating point starts every hold in a
 defined state and the circuit is unchanged. The first decision comes at the first pl edge, 130 ns
 into p1, so the starting state never reaches a trip point. With this and the comparator of
-`comparator_mismatch.md` (with its earlier 2/1 um tails) the crossing run finished with a worst trip
-error of 16.75 mV and a preamp common mode of 374.3 mV (`signoff sim crossings/crossings.toml
-quantizer --corner ff_hot_low -j 1`, schematic, 183 CPU s). We did not rerun the old comparator with
-the .ic alone.
+`comparator_mismatch.md` the crossing run finished with a worst trip error of 16.25 mV and a preamp
+common mode of 374.3 mV (`signoff sim crossings/crossings.toml quantizer --corner ff_hot_low -j 1`,
+schematic, about 185 CPU s). We did not rerun the old comparator with the .ic alone.
