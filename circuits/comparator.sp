@@ -13,14 +13,14 @@ xm2 pa inn sa vdd sg13_lv_pmos w=10u l=1u $ as xm1
 * times the area with the same W/L and the same short-channel threshold as xm1, so the two pairs
 * keep equal gm at every corner. A single device of twice the length had 3% less gm than xm1 at tt,
 * and the difference moved the ff_hot and ss_cold trip points by several percent.
-xm3a pa refp m3a vdd sg13_lv_pmos w=10u l=1u
-xm3b m3a refp sb vdd sg13_lv_pmos w=10u l=1u
-xm3c pa refp m3c vdd sg13_lv_pmos w=10u l=1u
-xm3d m3c refp sb vdd sg13_lv_pmos w=10u l=1u
-xm4a na refn m4a vdd sg13_lv_pmos w=10u l=1u
-xm4b m4a refn sb vdd sg13_lv_pmos w=10u l=1u
-xm4c na refn m4c vdd sg13_lv_pmos w=10u l=1u
-xm4d m4c refn sb vdd sg13_lv_pmos w=10u l=1u
+xm3a pa refp m3a vdd sg13_lv_pmos w=10u l=1u $ one of four copies of xm1, see above
+xm3b m3a refp sb vdd sg13_lv_pmos w=10u l=1u $ one of four copies of xm1, see above
+xm3c pa refp m3c vdd sg13_lv_pmos w=10u l=1u $ one of four copies of xm1, see above
+xm3d m3c refp sb vdd sg13_lv_pmos w=10u l=1u $ one of four copies of xm1, see above
+xm4a na refn m4a vdd sg13_lv_pmos w=10u l=1u $ one of four copies of xm1, see above
+xm4b m4a refn sb vdd sg13_lv_pmos w=10u l=1u $ one of four copies of xm1, see above
+xm4c na refn m4c vdd sg13_lv_pmos w=10u l=1u $ one of four copies of xm1, see above
+xm4d m4c refn sb vdd sg13_lv_pmos w=10u l=1u $ one of four copies of xm1, see above
 
 * PREAMP LOADS
 * rppd loads in place of NMOS diodes, whose threshold mismatch was as large as the input pair's
