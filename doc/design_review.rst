@@ -106,7 +106,7 @@ are listed in ``signoff/pending``.
      - major
      - Each block's shortest bench runs at the crossings, outside CI, with results recorded
      - the crossing runs
-     - run once (``doc/crossings.md``); the quantizer bench stops at one crossing, listed
+     - run (``doc/crossings.md``)
    * - D1
      - With the summer's x2 plates held at vcm the loop is first order, yet the DC rows, x1 rms
        and code changes all look healthy
@@ -130,7 +130,9 @@ are listed in ``signoff/pending``.
      - Once int1 is drawn, its unit weights, gain polynomial, settling and noise are measured on
        the extracted netlist at each corner and fed to the model
      - ``model`` bench with extracted parameters
-     - no, listed in ``signoff/pending``
+     - in part: ``dac_weights`` prints the eight unit weights a side on the extracted int1 at each
+       corner and over 20 seeds (rows ``dac_unit_layout``, ``dac_unit_spread``,
+       ``dac_unit_differential``); the model that takes them is listed in ``signoff/pending``
    * - D4
      - No block supplied VCMI, so benches would drive it from an ideal source
      - major
@@ -154,9 +156,9 @@ are listed in ``signoff/pending``.
    * - F3
      - ``dac_gain`` read x1 before p2 fell after a 2 us p2, blind to turn-off charge
      - major
-     - One normal cycle after a warm-up cycle, x1 read in the next p1, and the in-p2 error and the turn-off share printed beside it. The planted fault ``dac_reference_on_p2`` is not caught: the reference switches' NAND drivers still open them about 0.12 ns after the top-plate switches, and the turn-off share stays under 0.02%. The reversed order, ``dac_p2_phases_swapped``, reads 1.37% at tt (``doc/notes/dac_reference_phase_fault.md``). What is left at ff_hot is finite OTA1 gain (``doc/notes/dac_gain_ff_hot.md``)
+     - One normal cycle after a warm-up cycle, x1 read in the next p1, and the in-p2 error and the turn-off share printed beside it. The reference switches' NAND drivers still open them about 0.12 ns after the top-plate switches when they are fed p2, so ``dac_reference_on_p2`` moves the row only a little and fails it at ff_hot alone; the reversed order, ``dac_p2_phases_swapped``, reads about 1% (``doc/notes/dac_reference_phase_fault.md``). The ff_hot miss was OTA1's PMOS cascodes leaving saturation over the x1 swing; wider cascodes with a lower bias hold them there (``doc/notes/dac_gain_ff_hot.md``)
      - ``dac_gain`` at every corner; faults ``dac_reference_on_p2`` and ``dac_p2_phases_swapped``
-     - row yes, ``dac_reference_on_p2`` not caught (listed)
+     - yes
    * - F4
      - Multi-finger devices carried one finger's junction areas
      - major
@@ -167,18 +169,21 @@ are listed in ``signoff/pending``.
      - Comparator mismatch was not simulated
      - major
      - Trip points by bisection in one run, 20 fixed seeds at tt and no mismatch at every corner
-     - ``quantizer_trips`` and ``quantizer_trips_mismatch``
-     - see ``signoff/pending``
+     - ``quantizer_trips`` and ``quantizer_trips_mismatch``; the comparator's third sizing, with
+       rppd preamp loads and four-fold reference devices, meets the mismatch row
+       (``doc/notes/comparator_mismatch.md``)
+     - yes
    * - F6
      - A 256-cycle mean resolves only 0.195% of full scale, and the tt runs showed an input-referred gain error
      - major
      - ``modulator_dc`` prints ``end_corrected_pct``; ``dac_gain`` separates the DAC and input gains (``doc/notes/int1_input_referred_error.md``)
      - ``end_corrected_pct`` at every point; tests in ``tests/test_cycles.py``
-     - figure yes, cause in part
+     - figure yes; most of the tt error was OTA1's cascodes leaving saturation, the rest is not
+       isolated
    * - F7
      - A whole-modulator run cost 1640 to 1930 CPU s
      - blocker
-     - KLU and a 20 ns largest step; the figures at reltol=1e-4 agree within one count of 256 (README)
+     - KLU and a 20 ns largest step; the figures at reltol=1e-4 agree within one count of 256 (README). The extracted int1 enters with its fingers merged, at the schematic's device count (``doc/notes/int1_extracted_fingers.md``)
      - ``cpu_s`` of every ``modulator_dc`` run and the CI wall time in the README
      - yes, above the 1200 s aim
    * - F8
@@ -208,7 +213,7 @@ are listed in ``signoff/pending``.
    * - P3
      - Faults patched into circuits of a drawn block no longer reach the decks
      - major
-     - The layout script reads its sizes and nets from circuits/, so a patched circuit file gives a patched layout once ``make layout`` runs, as the layout fault does (``build = "make layout"``). The models configuration simulates the extracted int1, and each int1 circuit fault there rebuilds the layout the same way
+     - The layout script reads its sizes and nets from circuits/, so a patched circuit file gives a patched layout once ``make layout`` runs, as the layout fault does (``build = "make layout"``). The models configuration simulates the extracted int1, and each int1 circuit fault there rebuilds the layout and its extraction (``build = "make extracted"``)
      - the faults check of both configurations
      - yes
    * - P4
