@@ -35,6 +35,8 @@ STEP = "5n"                         # print step
 LARGEST_STEP = "20n"
 # time-step breakpoints after each pl edge, in ns
 LATCH_BREAKPOINTS_NS = (0.2, 0.4, 0.8, 1.0)
+# while the supply ramps the latch regenerates for several ns, so the start-up deck adds these
+RAMP_BREAKPOINTS_NS = (2.0, 3.0, 4.0, 6.0)
 
 # SAMPLING
 # integrators and summing node are read late in p1, codes after the latch and logic,
@@ -95,18 +97,18 @@ def clock_lines(vdd):
     return lines
 
 
-def latch_breakpoint_lines(vdd):
+def latch_breakpoint_lines(vdd, times_ns=LATCH_BREAKPOINTS_NS, name="break"):
     """Dummy pulse sources whose corners put time points just after each pl edge.
 
     The kit's PSP has no Newton limiting, so an iteration in a regenerating latch can overshoot
     to NaN; a time point forced 0.2 to 1 ns into each pl edge keeps the step small there."""
-    first, second, third, fourth = LATCH_BREAKPOINTS_NS
+    first, second, third, fourth = times_ns
     lines = []
     for edge, start_ns in (("rise", PHASES["pl"][0]), ("fall", PHASES["pl"][1])):
         delay = START + (start_ns + first) * 1e-9
-        lines.append(f"vbreak_{edge} break_{edge} 0 pulse(0 {vdd} {delay:.4e} {second - first:.2f}n "
+        lines.append(f"v{name}_{edge} {name}_{edge} 0 pulse(0 {vdd} {delay:.4e} {second - first:.2f}n "
                      f"{fourth - third:.2f}n {third - second:.2f}n {PERIOD:.6e})")
-        lines.append(f"rbreak_{edge} break_{edge} 0 1meg")
+        lines.append(f"r{name}_{edge} {name}_{edge} 0 1meg")
     return lines
 
 
@@ -146,6 +148,8 @@ def deck(mode, env, vin_fs, cycles_total, ramp=None):
               "* CLOCKS AND CONTROL"]
     lines += clock_lines(vdd)
     lines += latch_breakpoint_lines(vdd)
+    if ramp:
+        lines += latch_breakpoint_lines(vdd, RAMP_BREAKPOINTS_NS, "ramp_break")
     lines += [f"vrst rst_src 0 pwl(0 0 {START / 2:.3e} 0 {START / 2 + 1e-9:.3e} {vdd})",
               "rrst rst_src rst_n 100",
               f"ven en_src 0 {vdd}",

@@ -67,10 +67,10 @@ in `signoff/pending`.
 | bias | `circuits/bias.sp` | constant-gm reference (5 uA at tt) with start-up, three block current outputs, VCMI divider from vcm |
 | clkbuf | `circuits/clkbuf.sp` | inverter chain giving each phase and its complement |
 | ota1, dac, int1_network, int1 | `circuits/ota1.sp`, `dac.sp`, `int1_network.sp`, `int1.sp` | current-mirror OTA; 8 units of 375 fF a side with gated reference switches; the switched-capacitor network with the DAC, Cf1, top-plate switches and SC CMFB; int1 joins the network and the OTA |
-| int1 layout | `scripts/layout_int1.py` | int1 drawn from the kit's PCells with one common-centroid capacitor array (`make layout`, checked by `signoff/int1.toml`, picture `doc/img/int1_layout.png`) |
+| int1 layout | `scripts/layout_int1.py`, `scripts/merge_fingers.py` | int1 drawn from the kit's PCells with one common-centroid capacitor array (`make layout`, checked by `signoff/int1.toml`, picture `doc/img/int1_layout.png`); `make extracted` writes its extraction with the fingers of each device merged, which every deck that uses int1 simulates |
 | ota2, int2_network, int2 | `circuits/ota2.sp`, `int2_network.sp`, `int2.sp` | two-stage Miller OTA with rppd nulling resistor; the network with Cs2 = Cf2 = 200 fF and SC CMFB |
-| summer | `circuits/summer.sp` | passive charge-sharing summer, 200/800/400 fF for u, x1 and x2 |
-| comparator, quantizer | `circuits/comparator.sp`, `quantizer.sp` | PMOS differential-difference preamp, regenerative latch, SR hold; rppd ladder that also gives VCMQ |
+| summer | `circuits/summer.sp` | passive charge-sharing summer, 400/1600/800 fF for u, x1 and x2 |
+| comparator, quantizer | `circuits/comparator.sp`, `quantizer.sp` | PMOS differential-difference preamp with rppd loads, regenerative latch, SR hold; rppd ladder that also gives VCMQ |
 | dwa | `rtl/dwa.sv`, `circuits/dwa_logic.sp` | pointer, rotation and code count, registered on the p1 fall |
 | tailorsigma | `circuits/tailorsigma.sp` | the top level |
 

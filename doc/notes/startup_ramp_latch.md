@@ -1,0 +1,10 @@
+# Start-up run stopped at ss_cold during the ramp
+
+With the third comparator sizing (larger latch inputs) and the extracted int1, the start-up run at
+ss_cold stopped with ngspice's "timestep too small" at 3.409 us, 4 ns after a pl rise, while the
+supply was still ramping (`.ci/run` on a clean clone of 73b8cc5; every modulator_dc run and the tt
+and ff_hot start-up runs completed). At a low supply the latch regenerates for several ns, past the
+time points that the decks force 0.2 to 1 ns into each pl edge.
+
+The start-up deck now also forces time points 2, 3, 4 and 6 ns after each pl edge. This change was
+not yet run through the start-up bench at ss_cold when it was committed.
