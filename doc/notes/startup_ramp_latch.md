@@ -6,5 +6,7 @@ supply was still ramping (`.ci/run` on a clean clone of 73b8cc5; every modulator
 and ff_hot start-up runs completed). At a low supply the latch regenerates for several ns, past the
 time points that the decks force 0.2 to 1 ns into each pl edge.
 
-The start-up deck now also forces time points 2, 3, 4 and 6 ns after each pl edge. This change was
-not yet run through the start-up bench at ss_cold when it was committed.
+The start-up deck now also forces time points 2, 3, 4 and 6 ns after each pl edge. The ss_cold
+start-up run then completes: 3.03 uA and 22.9 mV, 347 CPU s (`signoff sim signoff/tailorsigma.toml
+startup --corner ss_cold`, extracted int1). It was not rerun at tt and ff_hot, nor inside a whole
+`.ci/run`.
