@@ -101,7 +101,7 @@ def latch_breakpoint_lines(vdd, times_ns=LATCH_BREAKPOINTS_NS, name="break"):
     """Dummy pulse sources whose corners put time points just after each pl edge.
 
     The kit's PSP has no Newton limiting, so an iteration in a regenerating latch can overshoot
-    to NaN; a time point forced 0.2 to 1 ns into each pl edge keeps the step small there."""
+    to NaN; time points forced at times_ns after each pl edge keep the step small there."""
     first, second, third, fourth = times_ns
     lines = []
     for edge, start_ns in (("rise", PHASES["pl"][0]), ("fall", PHASES["pl"][1])):
