@@ -73,6 +73,8 @@ in `signoff/pending`.
 | comparator, quantizer | `circuits/comparator.sp`, `quantizer.sp` | PMOS differential-difference preamp with rppd loads, regenerative latch, SR hold; rppd ladder that also gives VCMQ |
 | dwa | `rtl/dwa.sv`, `circuits/dwa_logic.sp` | pointer, rotation and code count, registered on the p1 fall |
 | tailorsigma | `circuits/tailorsigma.sp` | the top level |
+| model | `model/tailorsigma.sv` | real-number model of the loop around `rtl/dwa.sv`, with gain polynomials, step errors, trip points, unit weights and input noise from a parameter file (`doc/model.md`) |
+| model runner | `sigma/model.py` | builds the model with Verilator under `build/model`, runs it and gives sndr_db, dr_db, worst_harmonic_dbc, the SNDR sweep and the DC run (`python3 -m sigma.model --params FILE`) |
 
 ## Running it
 
