@@ -217,11 +217,48 @@ def dc_run(parameters, dc_fs, x1=0.0, x2=0.0, cycles=DC_CYCLES, seed=1, dwa_en=T
     record = run(parameters, kind="dc", dc_fs=dc_fs, samples=cycles, settle=0, seed=seed,
                  dwa_en=dwa_en, x1=x1, x2=x2)
     mean_code = float(record["code"].mean())
+    vref = parameters["vref"] if isinstance(parameters, dict) else loop.VREF
     return {
         "mean_code": mean_code,
         "error_pct": 100 * abs(mean_code / 4 - 1 - dc_fs),
         "x1_rms_mv": record["figures"]["x1_rms_mv"],
         "code_changes": int(record["figures"]["code_changes"]),
+        "end_corrected_pct": end_corrected_pct(record["code"], x1, record["figures"]["x1_end_v"],
+                                               dc_fs * vref, vref),
+    }
+
+
+# AGREEMENT WITH THE TRANSISTORS
+def end_corrected_pct(code, x1_first, x1_last, u, vref, b1=0.5):
+    """Signed mean DAC level, less the part that the record's end states leave unresolved, minus
+    u, in % of full scale: mean(v) + (x1[N] - x1[0]) / (b1 N) - u."""
+    code = np.asarray(code)
+    v = vref * (code / 4 - 1)
+    return 100 * (v.mean() + (x1_last - x1_first) / (b1 * len(code)) - u) / vref
+
+
+def agreement(transistor, model):
+    """Model against transistors over the same cycles, each a dict of mean_code, x1_rms_mv,
+    code_changes and end_corrected_pct."""
+    for name in ("mean_code", "x1_rms_mv", "code_changes", "end_corrected_pct"):
+        for side, figures in (("transistor", transistor), ("model", model)):
+            if name not in figures or not np.isfinite(figures[name]):
+                raise ModelError(f"the {side} figures hold no {name}")
+    if transistor["x1_rms_mv"] <= 0 or transistor["code_changes"] <= 0:
+        raise ModelError("the transistors' x1 does not move, so there is nothing to compare")
+
+    x1_rms = 100 * abs(model["x1_rms_mv"] / transistor["x1_rms_mv"] - 1)
+    changes = 100 * abs(model["code_changes"] / transistor["code_changes"] - 1)
+    return {
+        "agreement_pct": 100 * abs(model["mean_code"] - transistor["mean_code"]) / 4,
+        "model_mean_code": model["mean_code"],
+        "model_x1_rms_mv": model["x1_rms_mv"],
+        "model_code_changes": model["code_changes"],
+        "x1_rms_difference_pct": x1_rms,
+        "code_changes_difference_pct": changes,
+        "dynamics_error_pct": max(x1_rms, changes),
+        "end_corrected_difference_pct": abs(model["end_corrected_pct"]
+                                            - transistor["end_corrected_pct"]),
     }
 
 
