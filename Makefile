@@ -18,9 +18,9 @@ run_logged = $(1) > $(2) 2>&1 || { cat $(2) >&2; exit 1; }
 
 VIN_FS ?= 0.3
 
-.PHONY: build dwa_cosim dwa_tb dwa_lint test modulator layout extracted layout_png crossings clean
+.PHONY: build dwa_cosim dwa_tb dwa_lint dwa_flow dwa_flow_png test modulator layout extracted layout_png crossings clean
 
-build: dwa_cosim layout extracted
+build: dwa_cosim dwa_flow layout extracted
 
 # LOGIC
 dwa_cosim: $(DWA_BUILD)/dwa.so
@@ -52,6 +52,28 @@ dwa_tb: dwa_lint $(DWA_BUILD)/tb/Vdwa_tb $(DWA_BUILD)/reset_tb.vvp
 	@$(call run_logged,$(DWA_BUILD)/tb/Vdwa_tb,$(DWA_BUILD)/tb_run.log)
 	@$(call run_logged,$(VVP) -n $(DWA_BUILD)/reset_tb.vvp,$(DWA_BUILD)/reset_tb_run.log)
 	@grep -h '^[a-z_]* = ' $(DWA_BUILD)/tb_run.log $(DWA_BUILD)/reset_tb_run.log
+
+# PLACE AND ROUTE
+# rtl/dwa.sv through the stock OpenROAD flow on sg13g2_stdcell, about two minutes on one core
+FLOW_HOME ?= /opt/orfs/flow
+DWA_FLOW := $(BUILD)/dwa_flow
+DWA_FLOW_FILES := $(wildcard flow/dwa/*)
+DWA_FLOW_RESULTS := $(DWA_FLOW)/results/ihp-sg13g2/dwa/base
+DWA_FLOW_REPORTS := $(DWA_FLOW)/reports/ihp-sg13g2/dwa/base
+
+dwa_flow: $(DWA_FLOW_RESULTS)/6_final.odb
+
+# The flow's own make would keep its stale stages, so a changed source clears the folder
+# and starts again from synthesis.
+$(DWA_FLOW_RESULTS)/6_final.odb: $(DWA_RTL) $(DWA_FLOW_FILES)
+	@rm -rf $(DWA_FLOW)
+	@mkdir -p $(DWA_FLOW)
+	@$(call run_logged,$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/dwa/config.mk) WORK_HOME=$(abspath $(DWA_FLOW)) finish,$(DWA_FLOW)/flow.log)
+	@test -s $@ || { echo "dwa_flow: the flow left no $@" >&2; exit 1; }
+
+# the committed picture of the routed logic, from the one that the flow saves
+dwa_flow_png: dwa_flow
+	@$(PYTHON) scripts/flow_image.py $(DWA_FLOW_REPORTS)/final_all.webp.png doc/img/dwa_layout.png --size 600
 
 # LAYOUT
 # int1 drawn from circuits/*.sp by the kit's PCells; signoff/int1.toml checks it
@@ -92,4 +114,4 @@ crossings: dwa_cosim
 	signoff run crossings/crossings.toml --out $(BUILD)/signoff/crossings
 
 clean:
-	rm -rf $(DWA_BUILD) $(BUILD)/gds $(BUILD)/extracted $(BUILD)/netlist
+	rm -rf $(DWA_BUILD) $(DWA_FLOW) $(BUILD)/gds $(BUILD)/extracted $(BUILD)/netlist

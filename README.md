@@ -94,6 +94,11 @@ The tests (the DWA logic's benches build first):
 
     make test
 
+The DWA logic is placed and routed on sg13g2_stdcell by the stock OpenROAD flow (about two minutes on
+one core, outputs under `build/dwa_flow`), which `make build` also runs:
+
+    make dwa_flow
+
 CI runs `.ci/run`, which installs the Python packages, builds the d_cosim library from source, runs
 `make test` and then `signoff run` on each configuration in `signoff/`. Whatever is not met yet is
 listed in `signoff/pending`, which CI prints.
