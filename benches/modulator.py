@@ -10,7 +10,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import dwa_power  # noqa: E402
 from sigma import cycles  # noqa: E402
 
 PERIOD = 1 / 3.072e6
@@ -235,6 +237,13 @@ def conversion(env, vin_fs):
 
 
 def power(env):
+    # The d_cosim logic in the transient draws nothing from vdd, so the routed logic's own figure
+    # is added. It is measured first, because without it the long transient is of no use.
+    try:
+        logic = dwa_power.logic_power_uw(env["dir"] / "logic")
+    except dwa_power.FlowError as error:
+        sys.exit(f"modulator: no power figure for the routed DWA logic: {error}")
+
     # 0.3 of full scale keeps the DAC and the logic switching every cycle
     first, count = 16, 16
     lines, stop = deck("power", env, 0.3, first + count, ramp=1e-6)
@@ -248,7 +257,13 @@ def power(env):
               ".endc",
               ".end"]
     cpu = run_ngspice(env, lines, "power")
-    return {"analog_uw": read_figure(env["dir"] / "power.log", "analog_uw"), "cpu_s": cpu}
+    result = power_figures(read_figure(env["dir"] / "power.log", "analog_uw"), logic)
+    result["cpu_s"] = cpu
+    return result
+
+
+def power_figures(analog_uw, logic_uw):
+    return {"analog_uw": analog_uw, "logic_uw": logic_uw, "total_uw": analog_uw + logic_uw}
 
 
 def startup(env):
@@ -300,6 +315,7 @@ def main():
         result = conversion(env, vin_fs)
     elif args.mode == "power":
         result = power(env)
+        print(f"# logic_uw from the {dwa_power.CONDITIONS}")
     else:
         result = startup(env)
     for name, value in result.items():
