@@ -83,7 +83,7 @@ Times are in ns from the rise of p1, in a period of 325.52 ns.
 | p2d falls | 316 |
 | outputs change at the next p1 fall | 475.5 to 478.2 |
 
-The outputs are valid from one p1 fall until the next, so the selection is stable through p2 and p2d with about 10 ns of margin before p2 rises and about 160 ns after p2d falls. The 152.7 ns figure is the sel0 and code0 crossing of vdd/2 in tests/cases/dwa_cosim.cir at 1.2 V, from the RTL through d_cosim and its bridges, not from the routed netlist. The routed netlist is timed separately by the flow, with its own budget of 10 ns at the slow corner.
+The outputs are valid from one p1 fall until the next, so the selection is stable through p2 and p2d with about 10 ns of margin before p2 rises and about 160 ns after p2d falls. The 152.7 ns figure is the sel0 and code0 crossing of vdd/2 in tests/cases/dwa_cosim.cir at 1.2 V, from the RTL through d_cosim and its bridges, not from the routed netlist. The routed netlist is timed separately, as described under Placed and routed logic.
 
 ## Verification
 
@@ -106,3 +106,74 @@ The reset bench starts with every input and register unknown, asserts rst_n alon
 The planted fault inverts the dwa_en test, so the pointer stays at unit 0 while DWA is enabled.
 
 tests/cases/dwa_cosim.cir drives the subcircuit from PWL sources for eleven periods (codes 3, 5 with bubbles, 8, 7, 0, 6, 4, 2, 5, 3, 1, with dwa_en low for two p1 falls and a second reset). Every comparator word changes bit by bit, d1 first and each bit 200 ps after the one below, from 130 ns. tests/test_dwa_cosim.py runs the deck in ngspice at vdd = 1.08, 1.2 and 1.32 V and reads every output at 140, 160, 300 and 317 ns of each period. It checks the levels (within 1 mV of 0 or vdd), the code and the selection against the registers that should hold at that instant, including the wrap from unit 7 to unit 0. It fails when ngspice or the library is missing. On a copy with the planted fault it fails at every supply, and so does the previous RTL with its combinational outputs.
+
+## Placed and routed logic
+
+The logic is placed and routed on sg13g2_stdcell by the stock OpenROAD flow, run from flow/dwa/ with `make dwa_flow` (outputs under build/dwa_flow, never committed). The flow reads rtl/dwa.sv through a thin top, flow/dwa/dwa_top.sv, which gives p1, rst_n, dwa_en, d[8:1], code[3:0] and sel[7:0] ports of their own and instantiates dwa unchanged. The clock must sit on a port of its own, because a clock on one bit of in_word gets clock-tree names that the flow's SPEF read misses.
+
+![Routed DWA logic](img/dwa_layout.png)
+
+### Constraints
+
+flow/dwa/dwa.sdc states what the modulator needs of the logic. Every figure counts from the p1 fall, at which every register loads.
+
+| constraint | value | reason |
+|---|---|---|
+| clock p1 | 325.52 ns, high from 0 to 150 ns | the registers load at the fall |
+| d[8:1] input delay, max | 310.52 ns after a fall | the comparators decide at the pl rise (130 ns) within 5 ns, which is 15 ns before the next fall |
+| d[8:1] input delay, min | 305.52 ns after a fall | the word holds until the next pl rise, 20 ns before the next fall |
+| code, sel output delay, max | 312.72 ns | settled 12.8 ns after the fall, before p2 rises at 162.8 ns |
+| code, sel output delay, min | 0 | no output may change before the p1 fall at the pins |
+| rst_n | max delay 100 ns to the reset pins, no hold | asynchronous, released 160 ns before the first p1 fall in the modulator benches |
+| dwa_en | false path | static during a conversion |
+| derate | 0.95 early, 1.05 late | on-chip variation |
+| drive and load | sg13g2_buf_4 on p1, sg13g2_buf_1 on the other inputs, 20 fF on every output | the clock buffer, the comparators' SR hold, one DAC unit's gate drivers and wire |
+
+Note that the min input delay differs from the max. With equal values hold on d would not be checked at all.
+
+The flow settings that matter are the following.
+
+- CORNERS = slow fast, so timing is repaired at both Liberty corners (1.08 V at 125 C, 1.32 V at -40 C), with a hold margin of 0.1 ns for the step from estimated to extracted parasitics.
+- NUM_CORES = 1 and a fixed router seed (OR_SEED), so two runs give the same layout.
+- Routing tracks on the cells' pitch (0.48 um by 0.42 um on Metal1 to Metal5) and a global-routing layer adjustment of 0.3, because the platform's own tracks miss the cell pin grid and slow detailed routing.
+- CTS_CLUSTER_SIZE = 8, because Liberty limits every net to a fanout of 8, clock nets too.
+- A hook after global routing reads the SDC again. The flow re-creates the clock there from its period alone, which would put the fall at half the period (doc/notes/dwa_flow_clock_waveform.md).
+
+### Timing and routing
+
+benches/dwa_flow.py is the command bench `dwa_flow`. It times the routed netlist (6_final.v) with the flow's SPEF of the routed layout in a standalone OpenSTA run for each corner, with one Liberty loaded at a time, the committed SDC, propagated clocks and the 5% derate. It prints the worst setup and hold slack of the two corners and the detailed-route violations of 5_2_route.json. A missing or empty netlist, SPEF or route report, an OpenSTA error, an unconstrained endpoint, a net without parasitics or an unreadable slack makes it exit non-zero.
+
+Figures of `make dwa_flow` and `signoff sim signoff/tailorsigma.toml dwa_flow --corner tt`, routed layout with extracted parasitics:
+
+| figure | value |
+|---|---|
+| setup_slack_ns | 12.01 (slow corner, sel outputs) |
+| hold_slack_ns | 0.235 (fast corner, pointer to sel_q) |
+| route_violations | 0 |
+| cells, without fill | 299 (3349 um², 15 registers) |
+| die | 128.8 um square, 6119 um of routed wire |
+| flow time | 2 min 15 s wall, 124 s CPU on one core, on a loaded machine |
+
+Slack by path group, same run:
+
+| paths | setup, slow | hold, slow | setup, fast | hold, fast |
+|---|---|---|---|---|
+| d to registers | 12.05 | 305.86 | 13.78 | 305.66 |
+| registers to code and sel | 12.01 | 0.69 | 12.47 | 0.29 |
+| register to register | 323.24 | 0.57 | 324.59 | 0.23 |
+| rst_n to reset pins | 98.98 | | 99.57 | |
+
+At the slow corner the outputs settle 0.8 ns after the p1 fall, and the count and rotation from d take 3.0 ns.
+
+### Power
+
+benches/dwa_power.py runs the routed netlist with the cell models of sg13g2_stdcell in Icarus (benches/dwa_power_tb.sv, zero delay) on comparator words of the ideal loop at 3.072 MHz, with dwa_en = 1. The words are tests/cases/dwa_words.mem, written by scripts/dwa_words.py from sigma/loop.py for a -3 dBFS sine at 3046.875 Hz (4096 words). The testbench checks that every code equals the number of ones in its word and that as many units are selected. The VCD of the last 4080 periods gives OpenSTA every pin's activity, and report_power runs on the typical Liberty with the flow's SPEF. That Liberty is at 1.2 V and 25 C, because the kit has none at 27 C. Glitches are not counted in a zero-delay run.
+
+| group | power (uW) |
+|---|---|
+| registers | 3.62 |
+| combinational | 3.28 |
+| clock tree | 1.33 |
+| logic_uw | 8.23 |
+
+These are the figures of `python3 benches/dwa_power.py` on the routed layout of `make dwa_flow`, with extracted parasitics. The power bench (benches/modulator.py power) adds logic_uw to the analog_uw of its transient and prints total_uw. The d_cosim model in that transient draws nothing from vdd, so nothing is counted twice. The bench fails if the logic power cannot be measured, and measures it before the transient. The power bench itself, with its whole-modulator transient, has not been run with the logic figure yet.
