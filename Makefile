@@ -18,9 +18,9 @@ run_logged = $(1) > $(2) 2>&1 || { cat $(2) >&2; exit 1; }
 
 VIN_FS ?= 0.3
 
-.PHONY: build dwa_cosim dwa_tb dwa_lint dwa_flow dwa_flow_png test modulator layout extracted layout_png crossings clean
+.PHONY: build dwa_cosim dwa_tb dwa_lint dwa_flow dwa_flow_png model_sim test modulator layout extracted layout_png crossings clean
 
-build: dwa_cosim dwa_flow layout extracted
+build: dwa_cosim dwa_flow model_sim layout extracted
 
 # LOGIC
 dwa_cosim: $(DWA_BUILD)/dwa.so
@@ -97,6 +97,11 @@ $(INT1_GDS): scripts/layout_int1.py $(wildcard circuits/*.sp)
 # the committed picture of the layout
 layout_png: $(INT1_GDS)
 	@$(call run_logged,$(PYTHON_EXE) scripts/layout_int1.py -o $(INT1_GDS) --png doc/img/int1_layout.png,$(BUILD)/gds/int1_png.log)
+
+# MODEL
+# the real-number model in Verilator, built in build/model by its own runner
+model_sim:
+	@$(PYTHON) -c "from sigma import model; model.build()"
 
 # TESTS
 test: dwa_cosim
