@@ -1,0 +1,708 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import dac_weights  # noqa: E402
+import modulator  # noqa: E402
+from sigma import cycles  # noqa: E402
+
+OSR = 64
+BAND = (20.0, 24e3)
+UNITS = 8
+CODES = range(UNITS + 1)
+FIT_CODE = 4                        # four units to each reference, so no net DAC charge
+QUANTIZER_PASSES = 6
+
+# the keys of the parameter file, in its order
+KEYS = (["vref", "b1", "c", "a0", "a1", "a2"]
+        + [f"int1_g{i}" for i in range(4)] + [f"int2_g{i}" for i in range(4)]
+        + [f"step_error_{k}" for k in CODES] + [f"trip_{j}" for j in range(1, UNITS + 1)]
+        + [f"unit_p_{i}" for i in range(1, UNITS + 1)] + [f"unit_n_{i}" for i in range(1, UNITS + 1)]
+        + ["noise_rms_v"])
+
+# INTEGRATOR SEQUENCE
+# After a warm-up cycle at code 4 and u = 0, u is held at -0.24 V and then at +0.24 V while the codes
+# walk x1 over about +-0.12 V. The code-4 cycles fit G1 and b1, and every other code comes at least
+# once. x1 drives x2 from -0.12 to +0.2 V. Selections and u change early in p1, and x1, x2 and the
+# summing node are read late in it, where the summer and int2 sample them.
+WARM_UP = (FIT_CODE, 0.0)
+SEGMENTS = [(-0.24, [4, 0, 3, 1, 4, 2, 4, 2]),
+            (0.24, [5, 4, 7, 4, 8, 4, 7, 4, 6])]
+CHANGE_NS = 50.0
+EDGE_NS = 1.0
+
+# NOISE
+# sweep of the static .noise runs, in points a decade and Hz
+NOISE_SWEEP = (10, BAND[0], 1e11)
+# The OTA's flicker is fitted as a power of frequency over this range and integrated over the band.
+# Below it the gate leakage into the virtual ground, a few tens of pA, lets the static integrator
+# droop, which raises its noise gain below about 40 Hz at tt. In the loop that leak carries away
+# a negligible charge in one cycle, so the static spectrum is not used there.
+FLICKER_FIT = (2e3, BAND[1])
+# .noise generators by kind: the kit's PSP, rppd (r3_cmc) and cap_cmim series resistor name them
+FLICKER = {"flicker", "body 1/f noise", "1overf"}
+LEAKAGE = {"igs", "igd", "ibs", "ibd", "end 1 parasitic shot noise", "end 2 parasitic shot noise"}
+THERMAL = {"idid", "ididedge", "igig", "rgate", "rbulk", "rdrain", "rsource", "rjund", "rjuns", "rwell",
+           "body thermal noise", "end 1 resistance thermal noise", "end 2 resistance thermal noise",
+           "thermal"}
+
+
+class ParameterError(RuntimeError):
+    """A block simulation gave no usable figure, so the parameter file cannot be written."""
+
+
+# FITS
+
+def fit_integrator(x_now, drive, x_next, iterations=20):
+    """Gain b and cubic G of x_next = G(x_now + b drive), by Gauss-Newton from a linear start.
+
+    b is the ratio of the update's slope in drive to its slope in x_now, so G keeps the slope in
+    x_now (the integrator's leak) and its own curvature. Returns b and G's coefficients g0..g3.
+    """
+    x_now, drive, x_next = (np.asarray(values, dtype=float) for values in (x_now, drive, x_next))
+    if not (len(x_now) == len(drive) == len(x_next)) or len(x_now) < 6:
+        raise ParameterError(f"integrator fit needs six or more cycles, got {len(x_now)}")
+    if not all(np.all(np.isfinite(values)) for values in (x_now, drive, x_next)):
+        raise ParameterError("integrator fit: a reading is not a number")
+
+    linear = np.column_stack([np.ones_like(x_now), x_now, drive])
+    if np.linalg.cond(linear) > 1e4:
+        raise ParameterError("integrator fit: the state and the drive do not vary independently")
+    (_, slope, drive_slope), *_ = np.linalg.lstsq(linear, x_next, rcond=None)
+    if abs(slope) < 0.5:
+        raise ParameterError(f"integrator fit: state slope {slope:.4g}, the integrator does not hold")
+    gain = drive_slope / slope
+    z = x_now + gain * drive
+    coefficients = np.polynomial.polynomial.polyfit(z, x_next, 3)
+
+    for _ in range(iterations):
+        z = x_now + gain * drive
+        residual = x_next - np.polynomial.polynomial.polyval(z, coefficients)
+        derivative = np.polynomial.polynomial.polyval(z, np.polynomial.polynomial.polyder(coefficients))
+        jacobian = np.column_stack([z ** 0, z, z ** 2, z ** 3, derivative * drive])
+        step, *_ = np.linalg.lstsq(jacobian, residual, rcond=None)
+        coefficients = coefficients + step[:4]
+        gain = gain + step[4]
+        if abs(step[4]) < 1e-12 * max(1.0, abs(gain)):
+            break
+    else:
+        raise ParameterError("integrator fit did not converge")
+    if not np.all(np.isfinite(coefficients)) or not math.isfinite(gain):
+        raise ParameterError("integrator fit gave a value that is not a number")
+    return float(gain), [float(value) for value in coefficients]
+
+
+def polynomial(coefficients, z):
+    return np.polynomial.polynomial.polyval(np.asarray(z, dtype=float), coefficients)
+
+
+def dac_level(selection, weights, vref):
+    """Differential DAC level (Vref/4) sum w_i (sel_i - 1/2) of each row of selections."""
+    return vref / 4 * (np.asarray(selection, dtype=float) - 0.5) @ np.asarray(weights, dtype=float)
+
+
+def thermometer(code):
+    return np.array([1 if unit < code else 0 for unit in range(UNITS)])
+
+
+def summer_weights(u, x1, x2, summing):
+    """a0, a1 and a2 in y units, which are volts of u as the quantizer refers its trip points.
+
+    The summing node is fitted to g_u u + g_1 x1 + g_2 x2 + offset. Only the ratios decide, so a
+    weight is its gain over g_u, and a0 is g_u over itself.
+    """
+    design = np.column_stack([u, x1, x2, np.ones(len(u))])
+    if len(u) < 6 or not np.all(np.isfinite(design)) or not np.all(np.isfinite(summing)):
+        raise ParameterError("summer fit: too few or garbled readings")
+    if np.linalg.cond(design) > 1e3:
+        raise ParameterError("summer fit: u, x1 and x2 do not vary independently")
+    (gain_u, gain_1, gain_2, _), *_ = np.linalg.lstsq(design, np.asarray(summing, dtype=float), rcond=None)
+    if gain_u <= 0:
+        raise ParameterError(f"summer fit: u gain {gain_u:.4g} at the summing node")
+    return gain_u / gain_u, gain_1 / gain_u, gain_2 / gain_u, gain_u
+
+
+def sequence():
+    """(code, u) of every cycle, the warm-up first."""
+    return [WARM_UP] + [(code, u) for u, codes in SEGMENTS for code in codes]
+
+
+def integrator_parameters(readings, steps, weights, vref):
+    """b1, G1 and the step errors of int1, c and G2 of int2.
+
+    readings holds x1, x2 and u read in cycles 0..N, steps the (code, u) that cycles 0..N-1 were
+    set to. A DAC bottom plate couples a few fF to the other side's virtual ground on the extracted
+    int1, so a change of u moves x1 in p1 by about 0.7 mV/V. The loop's input hardly changes from
+    one cycle to the next, so int1 is fitted only on updates whose two readings share one u. Cycle 0
+    is the warm-up.
+    """
+    try:
+        x1, x2, u = (np.asarray(readings[name], dtype=float) for name in ("x1", "x2", "u"))
+    except KeyError as missing:
+        raise ParameterError(f"integrator readings have no {missing}") from None
+    codes = np.array([code for code, _ in steps])
+    inputs = np.array([value for _, value in steps] + [steps[-1][1]])
+    count = len(steps)
+    if any(len(values) != count + 1 for values in (x1, x2, u)):
+        raise ParameterError("integrator readings do not match the sequence")
+    weights = np.asarray(weights, dtype=float)
+    levels = dac_level([thermometer(code) for code in codes], weights, vref)
+    drive = weights.mean() * u[:-1] - levels
+
+    measured = np.arange(1, count)
+    steady = measured[inputs[measured + 1] == inputs[measured]]
+    fitted = steady[codes[steady] == FIT_CODE]
+    b1, int1_g = fit_integrator(x1[fitted], drive[fitted], x1[fitted + 1])
+
+    # the step error is what G1 leaves, so the code-4 cycles define it as zero on average
+    leftover = x1[1:] - polynomial(int1_g, x1[:-1] + b1 * drive)
+    step_error = {}
+    for code in CODES:
+        cycles_with_code = steady[codes[steady] == code]
+        if len(cycles_with_code) == 0:
+            raise ParameterError(f"no steady cycle with code {code}")
+        step_error[code] = float(np.mean(leftover[cycles_with_code]))
+
+    # int2 samples x1 in the same p1 as it is read, so every update counts
+    c, int2_g = fit_integrator(x2[measured], x1[measured], x2[measured + 1])
+    int2_leftover = x2[measured + 1] - polynomial(int2_g, x2[measured] + c * x1[measured])
+    return {"b1": b1, "int1_g": int1_g, "step_error": step_error, "c": c, "int2_g": int2_g,
+            "int1_fit_rms": float(np.sqrt(np.mean(leftover[fitted] ** 2))),
+            "int2_fit_rms": float(np.sqrt(np.mean(int2_leftover ** 2)))}
+
+
+# NOISE
+
+def band_power(freq, psd, low, high):
+    """Integral of a one-sided PSD from low to high, trapezoids in log frequency."""
+    freq = np.asarray(freq, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    if len(freq) < 2 or len(psd) != len(freq) or np.any(np.diff(freq) <= 0):
+        raise ParameterError("noise spectrum missing or garbled")
+    if np.any(psd < 0) or not np.all(np.isfinite(psd)):
+        raise ParameterError("noise spectrum negative or not a number")
+    if low < freq[0] * (1 - 1e-9) or high > freq[-1] * (1 + 1e-9) or high <= low:
+        raise ParameterError(f"band {low:.4g} to {high:.4g} Hz lies outside the sweep")
+    log_f = np.log(freq)
+    log_psd = np.log(np.maximum(psd, 1e-300))
+    edges = np.log([low, high])
+    inside = (log_f > edges[0]) & (log_f < edges[1])
+    points = np.concatenate([[edges[0]], log_f[inside], [edges[1]]])
+    values = np.exp(points + np.interp(points, log_f, log_psd))
+    return float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2))
+
+
+def read_raw(path):
+    """Names and data (points, variables) of a real binary ngspice raw file."""
+    try:
+        blob = Path(path).read_bytes()
+    except OSError as error:
+        raise ParameterError(f"cannot read {path}: {error}") from None
+    head, found, body = blob.partition(b"Binary:\n")
+    lines = head.decode(errors="replace").splitlines()
+    fields = dict(line.split(":", 1) for line in lines if ":" in line and not line.startswith("\t"))
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+        first = lines.index("Variables:") + 1
+        names = [line.split("\t")[2] for line in lines[first:first + count]]
+    except (KeyError, ValueError, IndexError):
+        raise ParameterError(f"{path}: not an ngspice raw file") from None
+    if not found or fields.get("Flags", "").strip() != "real" or len(names) != count:
+        raise ParameterError(f"{path}: not a real binary raw file")
+    if len(body) != 8 * count * points or points < 2:
+        raise ParameterError(f"{path}: {len(body)} bytes of data, {8 * count * points} expected")
+    return names, np.frombuffer(body, dtype="<f8").reshape(points, count)
+
+
+def noise_kinds(names, data):
+    """Frequency and the summed output PSD of the thermal, flicker and leakage generators.
+
+    A device's own total is the name that its generators extend with '_kind'. A name that nothing
+    extends and that extends nothing (a plain resistor) counts as thermal. A generator of a kind
+    not listed above voids the figure rather than land in the wrong sum.
+    """
+    if not names or names[0] != "frequency":
+        raise ParameterError("noise data does not start with frequency")
+    outputs = {name for name in names if name.startswith("onoise_") and name != "onoise_spectrum"}
+
+    def parents(name):
+        parts = name.split("_")
+        return ["_".join(parts[:end]) for end in range(len(parts) - 1, 0, -1)]
+
+    totals = {parent for name in outputs for parent in parents(name)} & outputs
+    sums = {"thermal": 0.0, "flicker": 0.0, "leakage": 0.0}
+    for column, name in enumerate(names):
+        if name not in outputs or name in totals:
+            continue
+        device = next((parent for parent in parents(name) if parent in totals), None)
+        kind = name[len(device) + 1:] if device else "thermal"
+        if kind in FLICKER:
+            sums["flicker"] = sums["flicker"] + data[:, column] ** 2
+        elif kind in LEAKAGE:
+            sums["leakage"] = sums["leakage"] + data[:, column] ** 2
+        elif kind in THERMAL:
+            sums["thermal"] = sums["thermal"] + data[:, column] ** 2
+        else:
+            raise ParameterError(f"noise generator of unknown kind: {name}")
+    if any(np.isscalar(value) for value in sums.values()):
+        raise ParameterError("noise data lacks a kind of generator")
+    if "onoise_spectrum" in names:
+        total = data[:, names.index("onoise_spectrum")] ** 2
+        if not np.allclose(sum(sums.values()), total, rtol=1e-3, atol=0):
+            raise ParameterError("noise generators do not add up to the output spectrum")
+    return data[:, 0], sums
+
+
+def noise_terms(sampling, holding, b1, osr=OSR, band=BAND, fs=1 / modulator.PERIOD):
+    """In-band input-referred noise power of int1 from two static .noise runs.
+
+    sampling is (freq, psd) of the differential voltage across Cs with p1 closed. holding is
+    (freq, {kind: psd}) of the differential voltage across Cf1 with p2 closed, referred to the
+    input by b1. Either is frozen when its phase ends, so its white part aliases into 0 to fs/2
+    and a share 1/osr lands in band. The thermal part is held to its floor, the lowest density
+    between the band edge and fs/2, because the leaky static integrator lifts it at low frequency.
+    Flicker is the power law fitted over FLICKER_FIT, integrated over the band. Leakage current
+    into the virtual ground integrates on Cf1, so the loop sees it once a cycle: its static
+    spectrum is scaled by (2 pi f / fs)^2 and integrated over the band.
+    """
+    if not b1 > 0:
+        raise ParameterError(f"noise needs a positive b1, got {b1}")
+    freq_s, psd_s = (np.asarray(values, dtype=float) for values in sampling)
+    freq_h, kinds = holding
+    freq_h = np.asarray(freq_h, dtype=float)
+    thermal, flicker, leakage = (np.asarray(kinds[kind], dtype=float) / b1 ** 2
+                                 for kind in ("thermal", "flicker", "leakage"))
+    ktc = band_power(freq_s, psd_s, freq_s[0], freq_s[-1]) / osr
+
+    between = (freq_h >= band[1]) & (freq_h <= fs / 2)
+    if not np.any(between):
+        raise ParameterError("noise sweep has no point between the band edge and fs/2")
+    floor = float(np.min(thermal[between]))
+    ota_thermal = band_power(freq_h, np.minimum(thermal, floor), freq_h[0], freq_h[-1]) / osr
+
+    fit = (freq_h >= FLICKER_FIT[0] * (1 - 1e-9)) & (freq_h <= FLICKER_FIT[1] * (1 + 1e-9))
+    if np.count_nonzero(fit) < 3 or np.any(flicker[fit] <= 0):
+        raise ParameterError("too few flicker points to fit")
+    slope, intercept = np.polyfit(np.log(freq_h[fit]), np.log(flicker[fit]), 1)
+    low, high = band
+    exponent = slope + 1
+    if abs(exponent) < 1e-6:
+        ota_flicker = math.exp(intercept) * math.log(high / low)
+    else:
+        ota_flicker = math.exp(intercept) * (high ** exponent - low ** exponent) / exponent
+
+    leak = band_power(freq_h, leakage * (2 * math.pi * freq_h / fs) ** 2, low, high)
+    total = ktc + ota_thermal + ota_flicker + leak
+    return {"noise_ktc_estimate_v2": ktc,
+            "noise_ota_thermal_estimate_v2": ota_thermal,
+            "noise_ota_flicker_estimate_v2": ota_flicker,
+            "noise_leakage_estimate_v2": leak,
+            "noise_inband_estimate_v2": total,
+            "noise_thermal_floor_estimate_v2_per_hz": floor,
+            "noise_flicker_slope": float(slope),
+            "noise_rms_v": math.sqrt(osr * total)}
+
+
+# PARAMETER FILE
+
+def parameter_lines(params):
+    missing = [key for key in KEYS if key not in params]
+    extra = [key for key in params if key not in KEYS]
+    if missing or extra:
+        raise ParameterError(f"parameter keys missing {missing} or unknown {extra}")
+    lines = []
+    for key in KEYS:
+        value = float(params[key])
+        if not math.isfinite(value):
+            raise ParameterError(f"{key} is not a number")
+        lines.append(f"{key} = {value:.9g}")
+    return lines
+
+
+def write_parameters(params, path):
+    lines = parameter_lines(params)
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def read_parameters(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ParameterError(f"cannot read {path}: {error}") from None
+    params = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        try:
+            params[name.strip()] = float(value)
+        except ValueError:
+            raise ParameterError(f"{path}:{number}: not a 'name = value' line") from None
+        if not equals:
+            raise ParameterError(f"{path}:{number}: not a 'name = value' line")
+    parameter_lines(params)
+    return params
+
+
+# LOG READINGS
+
+def read_named(log, names):
+    """Values printed as 'name = value' in a log; every name must be there once and finite."""
+    found = {}
+    try:
+        text = Path(log).read_text()
+    except OSError as error:
+        raise ParameterError(f"cannot read {log}: {error}") from None
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[1] == "=" and words[0] in names:
+            if words[0] in found:
+                raise ParameterError(f"{log}: {words[0]} printed twice")
+            try:
+                found[words[0]] = float(words[2])
+            except ValueError:
+                raise ParameterError(f"{log}: {words[0]} is not a number") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ParameterError(f"{log}: no {', '.join(missing)}")
+    if not all(math.isfinite(value) for value in found.values()):
+        raise ParameterError(f"{log}: a reading is not a number")
+    return found
+
+
+def trip_points(log):
+    """Trip points of comparators 1..8 in volts of u and the summer gain g, from the quantizer log."""
+    try:
+        text = Path(log).read_text()
+    except OSError as error:
+        raise ParameterError(f"cannot read {log}: {error}") from None
+    if "no figures" in text:
+        raise ParameterError(f"{log}: the bisection printed no figures")
+    names = [f"trip{j}_mv" for j in range(1, UNITS + 1)] + ["g"]
+    found = read_named(log, names)
+    trips = [found[f"trip{j}_mv"] / 1000 for j in range(1, UNITS + 1)]
+    if np.any(np.diff(trips) <= 0):
+        raise ParameterError(f"{log}: trip points out of order")
+    return trips, found["g"]
+
+
+def unit_weights(log):
+    """Relative DAC unit weights of each side, mean 1, from the readings of the dac_weights deck."""
+    try:
+        end_of_p1, end_of_p2, vref = dac_weights.read_log(Path(log))
+    except (OSError, ValueError) as error:
+        raise ParameterError(f"{log}: {error}") from None
+    first = dac_weights.FIRST_CYCLE
+    if (any(j not in end_of_p1 for j in range(first, first + UNITS + 1))
+            or any(j not in end_of_p2 for j in range(first, first + UNITS)) or len(vref) != 2):
+        raise ParameterError(f"{log}: unit weight readings missing")
+    charge_p, charge_n, x1_step = dac_weights.side_charges(end_of_p1, end_of_p2)
+    if not all(np.all(np.isfinite(values)) for values in (charge_p, charge_n, x1_step)):
+        raise ParameterError(f"{log}: a unit weight reading is not a number")
+    if np.max(np.abs(x1_step)) > dac_weights.LARGEST_DRIFT:
+        raise ParameterError(f"{log}: x1 did not stay balanced")
+
+    # a selected unit moves the p side down and the n side up by Vref Cu / Cf1
+    unit_step = (vref["vref_p"] - vref["vref_n"]) / dac_weights.UNITS_IN_CF1
+    weight_p = 1 - (charge_p - np.mean(charge_p)) / unit_step
+    weight_n = 1 + (charge_n - np.mean(charge_n)) / unit_step
+    return [float(value) for value in weight_p], [float(value) for value in weight_n]
+
+
+# DECKS
+
+def deck_start(env, title, levels):
+    """Title, kit header, the cells' netlist and the named levels above them."""
+    wanted = [path for path in modulator.level_files(env["netlist"]) if path.name in levels]
+    return [title, f".include {env['header']}", f".include {env['netlist']}"] + \
+        [f".include {path}" for path in wanted]
+
+
+def reused_deck(env, bench, title, levels, edits=None):
+    """A project deck with its includes replaced by the header, the netlist and its levels.
+
+    edits maps whole lines of the deck to their replacement, or to None to drop them; a line that
+    the deck no longer holds voids the run."""
+    text = (ROOT / "benches" / bench).read_text().splitlines()
+    body = [line for line in text[1:] if not line.lower().startswith(".include circuits/")]
+    for old, new in (edits or {}).items():
+        if body.count(old) != 1:
+            raise ParameterError(f"benches/{bench} no longer holds the line '{old}' once")
+        index = body.index(old)
+        if new is None:
+            del body[index]
+        else:
+            body[index] = new
+    return deck_start(env, title, levels) + body
+
+
+def supply_lines(env):
+    lines = [f"vdd vdd 0 {env['vdd']}"]
+    for name, value in (("vrefp", env["vrefp"]), ("vrefn", env["vrefn"]), ("vcm", env["vcm"])):
+        lines += [f"v{name} {name}_src 0 {value}", f"r{name} {name}_src {name} 50", f"c{name} {name} 0 1n"]
+    lines += ["xbias vcm vcmi ib_int1 ib_int2 ib_quant vdd 0 bias", "rquant ib_quant 0 10k"]
+    return lines
+
+
+# The operating point cannot see either SC CMFB, so the cmfb nodes start from the dac_gain deck's
+# fits over the corner supplies, and floating nodes get 10 Gohm (benches/dac_weights.sp says why).
+INITIAL_STATE = [
+    ".option rshunt=1e10",
+    ".ic v(x1p)={vcm} v(x1n)={vcm} v(xi.vgp)=0.25 v(xi.vgn)=0.25 "
+    "v(xi.cmfb)={0.6877 + 1.125*(vdd - 1.2) + 0.113*(vdd - 1.2)**2}",
+    ".ic v(x2p)={vcm} v(x2n)={vcm} v(xint2.gp)=0.25 v(xint2.gn)=0.25 "
+    "v(xint2.cmfb)={0.679 + 1.44*(vdd - 1.2)}",
+]
+INT1_PORTS = ("inp inn vrefp vrefn vcm vcmi sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 x1p x1n "
+              "p1 p1b p1d p1db p2 p2b p2d p2db ib_int1 vdd 0 int1")
+INT1_LEVELS = ("int1_network.sp", "int1.sp", "int2.sp")
+
+
+def pwl(values, offset_ns=CHANGE_NS):
+    """PWL text holding values[m] from offset_ns into cycle m's p1 until the next change."""
+    points = [f"0 {values[0]:.6g}"]
+    for cycle in range(1, len(values)):
+        when = modulator.START + cycle * modulator.PERIOD + offset_ns * 1e-9
+        points += [f"{when:.6e} {values[cycle - 1]:.6g}", f"{when + EDGE_NS * 1e-9:.6e} {values[cycle]:.6g}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def integrator_deck(env, steps):
+    vdd, vcm = env["vdd"], env["vcm"]
+    codes = [code for code, _ in steps]
+    inputs = [u for _, u in steps]
+    stop = modulator.START + len(steps) * modulator.PERIOD + (modulator.SUMMING_SAMPLE_NS + 5) * 1e-9
+    lines = deck_start(env, "* tailorsigma model blocks, int1 and int2 steps", INT1_LEVELS)
+    lines += ["", "* SUPPLY, REFERENCES AND BIAS"] + supply_lines(env)
+    lines += ["", "* INPUT",
+              f"vinp inp_src 0 {pwl([vcm + u / 2 for u in inputs])}", "rinp inp_src inp 500",
+              f"vinn inn_src 0 {pwl([vcm - u / 2 for u in inputs])}", "rinn inn_src inn 500",
+              "", "* SELECTION"]
+    for unit in range(UNITS):
+        levels = [vdd * thermometer(code)[unit] for code in codes]
+        lines += [f"vs{unit} s{unit} 0 {pwl(levels)}",
+                  f"rs{unit} s{unit} sel{unit} 100"]
+
+    # clock buffers in the order of the dac_weights deck, so that a seeded run draws the same
+    # mismatch for int1 there and here
+    lines += ["", "* CLOCKS"] + modulator.clock_lines(vdd)
+    lines += [f"xb{name} {name} {name}_buf {name}b_buf vdd 0 clkbuf" for name in ("p1", "p1d", "p2", "p2d")]
+    phases = " ".join(f"{name}_buf {name}b_buf" for name in ("p1", "p1d", "p2", "p2d"))
+    ports = INT1_PORTS.replace("p1 p1b p1d p1db p2 p2b p2d p2db", phases)
+    lines += ["", "* DEVICE UNDER TEST", f"xi {ports}",
+              "", "* LOAD",
+              f"xint2 x1p x1n x2p x2n vcm vcmi {phases} ib_int2 vdd 0 int2",
+              f"xsum inp inn x1p x1n x2p x2n yp yn vcm vcmq {phases} vdd 0 summer",
+              "vcq vcmq_src 0 0.38", "rcq vcmq_src vcmq 1k", "ccq vcmq 0 10p",
+              "cyp yp 0 0.3p", "cyn yn 0 0.3p", ""]
+    lines += INITIAL_STATE
+    saved = "v(x1p) v(x1n) v(x2p) v(x2n) v(yp) v(yn) v(inp) v(inn)"
+    lines += [".options klu",
+              f".save {saved}", ".control", f"tran 0.1n {stop:.6e} 0 1n",
+              f"wrdata integrators.txt {saved}", ".endc", ".end"]
+    return lines
+
+
+def integrator_readings(path, count):
+    """x1, x2, u and the summing node of cycles 0..count, read late in each p1."""
+    try:
+        data = cycles.read_wrdata(path)
+        starts = modulator.START + modulator.PERIOD * np.arange(count + 1)
+
+        def at(node, offset_ns):
+            return cycles.sample(data["time"], data[f"v({node}p)"], starts + offset_ns * 1e-9) - \
+                cycles.sample(data["time"], data[f"v({node}n)"], starts + offset_ns * 1e-9)
+
+        return {"x1": at("x1", modulator.X_SAMPLE_NS), "x2": at("x2", modulator.X_SAMPLE_NS),
+                "u": at("in", modulator.X_SAMPLE_NS), "summing": at("y", modulator.SUMMING_SAMPLE_NS)}
+    except (cycles.RecordError, KeyError) as error:
+        raise ParameterError(f"{path}: {error}") from None
+
+
+def probe_nodes(netlist):
+    """Names of int1's top-plate and bottom-plate nets: flat in an extracted netlist, else nested."""
+    if "xnetwork_topp" in Path(netlist).read_text():
+        top = "xi.xnetwork_top{side}"
+        bottom = "xi.xnetwork_xdac_xu{unit}_bot{side}"
+    else:
+        top = "xi.xnetwork.top{side}"
+        bottom = "xi.xnetwork.xdac.xu{unit}.bot{side}"
+    return top, bottom
+
+
+def noise_deck(env):
+    vdd, vcm = env["vdd"], env["vcm"]
+    top, bottom = probe_nodes(env["netlist"])
+
+    def across(side):
+        bottoms = " + ".join(f"v({bottom.format(unit=unit, side=side)})" for unit in range(UNITS))
+        return f"(v({top.format(side=side)}) - ({bottoms}) / {UNITS})"
+
+    sweep = f"dec {NOISE_SWEEP[0]} {NOISE_SWEEP[1]:g} {NOISE_SWEEP[2]:g}"
+    lines = deck_start(env, "* tailorsigma model blocks, int1 noise in its two phases", INT1_LEVELS)
+    lines += ["", "* SUPPLY, REFERENCES AND BIAS"] + supply_lines(env)
+    lines += ["rint2 ib_int2 0 10k", "",
+              "* INPUT AT ZERO AND CODE 4",
+              "* The 500 ohm sources are as noisy as the bench's, so the sampled term is the whole kT/C.",
+              f"vinp inp_src 0 dc {vcm} ac 1", "rinp inp_src inp 500",
+              f"vinn inn_src 0 {vcm}", "rinn inn_src inn 500",
+              f"vsela sela 0 {vdd}", "vselb selb 0 0",
+              "", "* PHASES",
+              "* DC levels hold p1 for the first run and are altered to p2 for the second."]
+    for name, level in (("p1", vdd), ("p1b", 0), ("p1d", vdd), ("p1db", 0),
+                        ("p2", 0), ("p2b", vdd), ("p2d", 0), ("p2db", vdd)):
+        lines += [f"v{name} {name}_src 0 {level}", f"r{name} {name}_src {name} 100"]
+    lines += ["", "* DEVICE UNDER TEST",
+              "xi inp inn vrefp vrefn vcm vcmi sela sela sela sela selb selb selb selb x1p x1n "
+              "p1 p1b p1d p1db p2 p2b p2d p2db ib_int1 vdd 0 int1",
+              "",
+              "* DC PATHS",
+              "* Each virtual ground follows its output less vcm - vcmi through an inductor, and cmfb",
+              "* follows the output common mode plus vbload - vcm, as the SC CMFB settles it. The",
+              "* inductors close both loops at DC and are open at every noise frequency. Sources that",
+              "* follow vcmi and vbload, rather than levels altered after a first operating point,",
+              "* let the operating point converge at ss_cold.",
+              "edrop_p x1p fb_p vcm vcmi 1", "lfb_p fb_p xi.vgp 1e9",
+              "edrop_n x1n fb_n vcm vcmi 1", "lfb_n fb_n xi.vgn 1e9",
+              "rsense_p x1p sense 1e7 noisy=0", "rsense_n x1n sense 1e7 noisy=0",
+              "eshift shifted sense xi.vbload vcm 1", "lcm shifted xi.cmfb 1e9",
+              ".option rshunt=1e12",
+              "",
+              "* PROBES",
+              "* Noiseless readouts that load nothing: the mean voltage across the eight sampling units",
+              "* of each side, differential, and the differential voltage across Cf1.",
+              f"bsampled sampled 0 v = {across('p')} - {across('n')}",
+              "bheld held 0 v = (v(x1p) - v(xi.vgp)) - (v(x1n) - v(xi.vgn))",
+              "",
+              ".control",
+              "* each noise run leaves its spectra in the first of its two plots",
+              f"noise v(sampled) vinp {sweep}",
+              "setplot noise1",
+              "wrdata noise_sampling.txt onoise_spectrum"]
+    for name, level in (("p1", 0), ("p1b", vdd), ("p1d", 0), ("p1db", vdd),
+                        ("p2", vdd), ("p2b", 0), ("p2d", vdd), ("p2db", 0)):
+        lines.append(f"alter v{name} dc = {level}")
+    lines += ["* one point a summary keeps every generator's spectrum",
+              f"noise v(held) vinp {sweep} 1",
+              "setplot noise3",
+              "set filetype=binary",
+              "write noise_holding.raw",
+              "op",
+              "let x1_op = v(x1p) - v(x1n)",
+              "let x1_cm_op = (v(x1p) + v(x1n)) / 2",
+              "echo \"noise_op_x1 = $&x1_op\"",
+              "echo \"noise_op_x1_cm = $&x1_cm_op\"",
+              ".endc", ".end"]
+    return lines
+
+
+def spectrum(path):
+    try:
+        data = cycles.read_wrdata(path)
+        return data["frequency"], data["onoise_spectrum"] ** 2
+    except (cycles.RecordError, KeyError) as error:
+        raise ParameterError(f"{path}: {error}") from None
+
+
+# RUN
+
+def measure(env, folder):
+    """Simulate the blocks at the corner and seed of env; return the parameters and the figures."""
+    env = dict(env, dir=Path(folder))
+    vref = env["vrefp"] - env["vrefn"]
+    figures = {}
+    params = {"vref": vref}
+
+    # DAC UNIT WEIGHTS
+    lines = reused_deck(env, "dac_weights.sp", "* tailorsigma model blocks, DAC unit weights", INT1_LEVELS)
+    figures["cpu_dac_weights_s"] = modulator.run_ngspice(env, lines, "dac_weights")
+    weight_p, weight_n = unit_weights(env["dir"] / "dac_weights.log")
+    for unit in range(UNITS):
+        params[f"unit_p_{unit + 1}"] = weight_p[unit]
+        params[f"unit_n_{unit + 1}"] = weight_n[unit]
+    weights = (np.array(weight_p) + np.array(weight_n)) / 2
+
+    # INTEGRATORS AND SUMMER
+    steps = sequence()
+    figures["cpu_integrators_s"] = modulator.run_ngspice(env, integrator_deck(env, steps), "integrators")
+    readings = integrator_readings(env["dir"] / "integrators.txt", len(steps))
+    fit = integrator_parameters(readings, steps, weights, vref)
+    params["b1"] = fit["b1"]
+    params["c"] = fit["c"]
+    for i in range(4):
+        params[f"int1_g{i}"] = fit["int1_g"][i]
+        params[f"int2_g{i}"] = fit["int2_g"][i]
+    for code in CODES:
+        params[f"step_error_{code}"] = fit["step_error"][code]
+    figures["int1_fit_rms_uv"] = 1e6 * fit["int1_fit_rms"]
+    figures["int2_fit_rms_uv"] = 1e6 * fit["int2_fit_rms"]
+    figures["x1_span_mv"] = 1e3 * float(np.ptp(readings["x1"]))
+    figures["x2_span_mv"] = 1e3 * float(np.ptp(readings["x2"]))
+    measured = slice(1, len(steps))
+    a0, a1, a2, gain_u = summer_weights(readings["u"][measured], readings["x1"][measured],
+                                        readings["x2"][measured], readings["summing"][measured])
+    params.update(a0=a0, a1=a1, a2=a2)
+    figures["summer_gain_u"] = gain_u
+
+    # QUANTIZER
+    # Six passes of the bisection leave each trip point within 2 mV in y units, a seventieth of a
+    # level step, at two thirds of the nine passes' CPU time. The bisection's own figure has
+    # 'error' in its name, which run_ngspice reads as a failure, so it is not printed.
+    edits = {"let passes = 9": f"let passes = {QUANTIZER_PASSES}",
+             '    echo "trip_error_max_mv = $&worst"': None}
+    lines = reused_deck(env, "quantizer.sp", "* tailorsigma model blocks, quantizer trip points",
+                        ("quantizer.sp",), edits)
+    figures["cpu_quantizer_s"] = modulator.run_ngspice(env, lines, "quantizer")
+    trips, g = trip_points(env["dir"] / "quantizer.log")
+    for j in range(UNITS):
+        params[f"trip_{j + 1}"] = trips[j]
+    figures["quantizer_g"] = g
+
+    # NOISE
+    figures["cpu_noise_s"] = modulator.run_ngspice(env, noise_deck(env), "noise")
+    # the p2 operating point must hold x1 at zero and its common mode at vcm
+    operating = read_named(env["dir"] / "noise.log", ["noise_op_x1", "noise_op_x1_cm"])
+    if abs(operating["noise_op_x1"]) > 0.01 or abs(operating["noise_op_x1_cm"] - env["vcm"]) > 0.05:
+        raise ParameterError(f"noise operating point off: {operating}")
+    holding = noise_kinds(*read_raw(env["dir"] / "noise_holding.raw"))
+    terms = noise_terms(spectrum(env["dir"] / "noise_sampling.txt"), holding, params["b1"])
+    params["noise_rms_v"] = terms.pop("noise_rms_v")
+    figures.update(terms)
+
+    figures["cpu_s"] = sum(value for name, value in figures.items() if name.startswith("cpu_"))
+    parameter_lines(params)
+    return params, figures
+
+
+def parameters(env, folder):
+    return measure(env, folder)[0]
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("output", nargs="?", help="parameter file, default $SIGNOFF_DIR/model_params.txt")
+    args = parser.parse_args()
+    env = modulator.corner()
+    output = Path(args.output) if args.output else env["dir"] / "model_params.txt"
+    try:
+        params, figures = measure(env, env["dir"])
+        write_parameters(params, output)
+    except ParameterError as error:
+        sys.exit(f"model_blocks: {error}")
+    for name, value in {**params, **figures}.items():
+        print(f"{name} = {value:.9g}")
+
+
+if __name__ == "__main__":
+    main()
