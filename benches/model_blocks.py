@@ -263,7 +263,7 @@ def noise_kinds(names, data):
 
 
 def noise_terms(sampling, holding, b1, osr=OSR, band=BAND, fs=1 / modulator.PERIOD):
-    """In-band input-referred noise power of int1 from two static .noise runs.
+    """Estimate of int1's in-band input-referred noise power from two static .noise runs.
 
     sampling is (freq, psd) of the differential voltage across Cs with p1 closed. holding is
     (freq, {kind: psd}) of the differential voltage across Cf1 with p2 closed, referred to the
@@ -550,7 +550,7 @@ def noise_deck(env):
         return f"(v({top.format(side=side)}) - ({bottoms}) / {UNITS})"
 
     sweep = f"dec {NOISE_SWEEP[0]} {NOISE_SWEEP[1]:g} {NOISE_SWEEP[2]:g}"
-    lines = deck_start(env, "* tailorsigma model blocks, int1 noise in its two phases", INT1_LEVELS)
+    lines = deck_start(env, "* tailorsigma model blocks, int1 noise estimate with p1 and then p2 held", INT1_LEVELS)
     lines += ["", "* SUPPLY, REFERENCES AND BIAS"] + supply_lines(env)
     lines += ["rint2 ib_int2 0 10k", "",
               "* INPUT AT ZERO AND CODE 4",

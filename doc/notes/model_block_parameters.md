@@ -59,7 +59,7 @@ KLU and ran at every corner.
 ## Results
 
 Extracted int1 (parasitics "c", fingers merged), schematics of the other blocks, from
-`signoff sim signoff/tailorsigma.toml model_blocks --corner CORNER -j 1` on this branch. Figures
+`signoff sim signoff/tailorsigma.toml model_blocks --corner CORNER -j 1` at commit 55a69fb. Figures
 that are not keys are block figures of the same runs.
 
 | key | tt | ss_cold | ff_hot |
@@ -84,7 +84,7 @@ that are not keys are block figures of the same runs.
 | int1 fit, rms (uV) | 1.1 | 0.7 | 3.7 |
 | int2 fit, rms (uV) | 40 | 126 | 17 |
 
-trip_1..4 mirror trip_8..5 within the 2 mV resolution. With `--samples 2` at tt the two draws give
+trip_1..4 are within 4 mV of the negatives of trip_8..5, as two 2 mV resolutions allow. With `--samples 2` at tt the two draws give
 different unit weights (largest deviation 0.10% and 0.16%), trip points (trip_8 at 499 and 539 mV)
 and int1_g0 (+37 and +47 uV), and the step errors stay within 19 uV of the nominal run.
 
@@ -111,10 +111,10 @@ CPU seconds of ngspice in the same runs:
 
 | deck | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| dac_weights | 158 | 133 | 147 |
-| integrators | 111 | 98 | 121 |
-| quantizer | 137 | 121 | 145 |
-| noise | 8 | 6 | 3 |
-| total | 415 | 359 | 415 |
+| dac_weights | 123 | 133 | 131 |
+| integrators | 114 | 98 | 124 |
+| quantizer | 141 | 121 | 155 |
+| noise | 8 | 6 | 4 |
+| total | 386 | 359 | 413 |
 
 The two seeded runs at tt took 352 and 359 s.
