@@ -550,7 +550,8 @@ def noise_deck(env):
         return f"(v({top.format(side=side)}) - ({bottoms}) / {UNITS})"
 
     sweep = f"dec {NOISE_SWEEP[0]} {NOISE_SWEEP[1]:g} {NOISE_SWEEP[2]:g}"
-    lines = deck_start(env, "* tailorsigma model blocks, int1 noise estimate with p1 and then p2 held", INT1_LEVELS)
+    title = "* tailorsigma model blocks, int1 noise estimate with p1 and then p2 held"
+    lines = deck_start(env, title, INT1_LEVELS)
     lines += ["", "* SUPPLY, REFERENCES AND BIAS"] + supply_lines(env)
     lines += ["rint2 ib_int2 0 10k", "",
               "* INPUT AT ZERO AND CODE 4",
@@ -656,8 +657,8 @@ def measure(env, folder):
     figures["summer_gain_u"] = gain_u
 
     # QUANTIZER
-    # Six passes of the bisection leave each trip point within 2 mV in y units, a seventieth of a
-    # level step, at two thirds of the nine passes' CPU time. The bisection's own figure has
+    # Six passes of the bisection leave each trip point within 2 mV in y units, 1.3% of a level
+    # step, at two thirds of the nine passes' CPU time. The bisection's own figure has
     # 'error' in its name, which run_ngspice reads as a failure, so it is not printed.
     edits = {"let passes = 9": f"let passes = {QUANTIZER_PASSES}",
              '    echo "trip_error_max_mv = $&worst"': None}
@@ -686,6 +687,7 @@ def measure(env, folder):
 
 
 def parameters(env, folder):
+    """The model's parameters alone, for a bench that runs the model after its own simulation."""
     return measure(env, folder)[0]
 
 
