@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import dwa_power  # noqa: E402
-from sigma import cycles, model  # noqa: E402
+from sigma import cycles  # noqa: E402
 
 PERIOD = 1 / 3.072e6
 START = 20e-9                       # first p1 rise, after reset
@@ -233,42 +233,7 @@ def conversion(env, vin_fs):
                             samples["selections"], vref, vin_fs,
                             SETTLE_CYCLES, RECORD_CYCLES)
     result["cpu_s"] = cpu
-    result.update(agreement(env, vin_fs, samples, result))
     return result
-
-
-def agreement(env, vin_fs, samples, transistor):
-    # imported here, because the block benches build on this file
-    sys.path.insert(0, str(ROOT / "benches"))
-    import model_blocks
-
-    folder = env["dir"] / "blocks"
-    folder.mkdir(exist_ok=True)
-    try:
-        params, blocks = model_blocks.measure(env, folder)
-    except model_blocks.ParameterError as error:
-        sys.exit(f"modulator: no model parameters: {error}")
-    # the transient is noiseless, so the model runs without its noise as well
-    params = dict(params, noise_rms_v=0.0)
-
-    # the model starts from the transistors' integrator states in the first recorded cycle
-    first, count = SETTLE_CYCLES, RECORD_CYCLES
-    vref = env["vrefp"] - env["vrefn"]
-    transistor = {
-        "mean_code": transistor["mean_code"],
-        "x1_rms_mv": transistor["x1_rms_mv"],
-        "code_changes": transistor["code_changes"],
-        "end_corrected_pct": model.end_corrected_pct(
-            samples["code"][first:first + count], samples["x1"][first],
-            samples["x1"][first + count], vin_fs * vref, vref),
-    }
-    try:
-        simulated = model.dc_run(params, vin_fs, samples["x1"][first], samples["x2"][first], count)
-        figures = model.agreement(transistor, simulated)
-    except model.ModelError as error:
-        sys.exit(f"modulator: model run failed: {error}")
-    figures["blocks_cpu_s"] = blocks["cpu_s"]
-    return figures
 
 
 def power(env):
