@@ -75,6 +75,9 @@ in `signoff/pending`.
 | tailorsigma | `circuits/tailorsigma.sp` | the top level |
 | model | `model/tailorsigma.sv` | real-number model of the loop around `rtl/dwa.sv`, with gain polynomials, step errors, trip points, unit weights and input noise from a parameter file (`doc/model.md`) |
 | model runner | `sigma/model.py` | builds the model with Verilator under `build/model`, runs it and gives sndr_db, dr_db, worst_harmonic_dbc, the SNDR sweep and the DC run (`python3 -m sigma.model --params FILE`) |
+| model parameters | `benches/model_blocks.py`, `benches/model.py` | short block simulations at the run's corner and seed (int1 transfer and step errors, int2, summer weights, trip points, unit weights, .noise estimate) that write the model's parameter file; the model bench then runs the model on it (`doc/notes/model_block_parameters.md`) |
+| routed DWA logic | `flow/dwa/`, `benches/dwa_flow.py`, `benches/dwa_power.py` | OpenROAD flow configuration and constraints, the timing bench and the logic power from OpenSTA (`doc/dwa.md`) |
+| datasheet curves | `scripts/plot_datasheet.py` | the model spectrum, SNDR against level and mean code against DC input from a sign-off run's folder |
 
 ## Running it
 
@@ -88,9 +91,14 @@ The whole modulator on transistors, at the typical corner, on a DC input of 0.3 
     make modulator VIN_FS=0.3
 
 The command prints the figures of the run, among them `mean_code` (about 5.2 at 0.3) and
-`cpu_s`, and then ends with make's "Error 1". This is expected while the real-number model is not
-built: `signoff sim` exits non-zero because model_agreement, which reads the same bench, has no
+`cpu_s`, and then ends with make's "Error 1". This is expected while modulator_dc does not run the
+model: `signoff sim` exits non-zero because model_agreement, which reads the same bench, has no
 `agreement_pct` yet. The figures above that line are complete.
+
+The real-number model with its parameters from block simulations at one corner (about nine CPU
+minutes; it prints every parameter, sndr_db, dr_db, worst_harmonic_dbc and the SNDR sweep):
+
+    signoff sim signoff/tailorsigma.toml model --corner tt
 
 The tests (the DWA logic's benches build first):
 

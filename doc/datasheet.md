@@ -3,9 +3,11 @@
 Tailorsigma converts a differential audio input into a 9-level code at 3.072 MHz. The loop is a
 second-order CIFF modulator with delaying integrators, NTF = (1 - z^-1)^2, and DWA on the eight
 unit capacitors of the feedback DAC. This sheet describes the transistor-level design with int1
-drawn. Every figure names the bench that made it. Figures judged in `signoff/tailorsigma.toml` come
-from the schematics (int1 without wire loads, since it is drawn), and the extracted int1 is judged
-in `signoff/int1.toml`.
+drawn and the DWA logic placed and routed. Every figure names the bench that made it and comes from
+`.ci/run` on a clean clone of f5b8034 (see the README for the run). int1 is simulated from its
+extracted layout (capacitance only) in every deck that uses it, and the other blocks from their
+schematics. The model's figures come from the real-number model with parameters from block
+simulations at the same corner, and its noise is an estimate from .noise.
 
 ## Pins
 
@@ -34,56 +36,94 @@ The DWA outputs come from registers only. ngspice's d_cosim drops queued input e
 output change cuts a time step short, so a combinational path from the comparators would lose bits
 (`doc/notes/dwa_cosim_lost_inputs.md`).
 
-## Whole modulator
+## Performance
+
+The model steps the loop equations around `rtl/dwa.sv` with int1's and int2's gain polynomials,
+int1's step error per code, the eight trip points, the sixteen DAC unit weights and an
+input-referred noise sample, each from a block simulation at the same corner
+(`benches/model_blocks.py`, `doc/model.md`). SNDR is taken at 3046.875 Hz and -3 dBFS over 2^16
+samples, and the dynamic range is the SNR of a -60 dBFS tone plus 60 dB.
+
+| figure (model) | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| SNDR at -3 dBFS | 80.5 dB | 81.1 dB | 78.7 dB | at least 78 dB |
+| dynamic range | 83.1 dB | 84.3 dB | 80.7 dB | at least 82 dB |
+| worst in-band harmonic, DWA on | -92.5 dBc | -90.1 dBc | -88.3 dBc | |
+| worst in-band harmonic, DWA on, 15 of 20 mismatch draws | -89.2 dBc worst | | | at most -88 dBc |
+| SNDR / worst harmonic, DWA off | 80.5 dB / -93.3 dBc | 81.3 dB / -91.5 dBc | 78.6 dB / -89.0 dBc | not judged |
+
+The dynamic range misses its limit at ff_hot. The in-band noise estimate there is 9.2e-10 V²,
+and OTA1's flicker noise takes 6.5e-10 V² of it against the 3e-10 V² that the noise budget allows.
+The harmonics come mostly from int1's cubic gain term, so DWA changes them little with the unit
+mismatch of the drawn array. Five of the twenty mismatch draws gave no figure, because the static
+noise deck found no operating point (`doc/notes/model_noise_operating_point.md`).
+
+| noise estimate from .noise, in band, input-referred (V²) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| kT/C of the sampling | 4.2e-11 | 3.0e-11 | 5.6e-11 |
+| OTA1 thermal | 1.6e-10 | 1.1e-10 | 2.2e-10 |
+| OTA1 flicker | 5.1e-10 | 3.8e-10 | 6.5e-10 |
+| sum | 7.1e-10 | 5.1e-10 | 9.2e-10 |
+
+![Model output spectrum](img/model_spectrum.png)
+
+![SNDR against input level](img/model_sndr_level.png)
+
+Both plots are drawn by `scripts/plot_datasheet.py` from the model runs of the sign-off run. The
+spectrum is at the corner with the lowest SNDR. Below about -90 dBFS the noiseless parts of the
+loop leave idle tones, and the curve flattens.
+
+## Whole modulator on transistors
 
 `modulator_dc` simulates the whole circuit on transistors with the DWA RTL in d_cosim for 289
 cycles and reads the mean code of the last 256. It also fits the loop equations to every cycle.
 
-Figures from the schematic, `.ci/run` on a clean clone of bf9424b (see the README for the run).
+| vin_fs | tt mean code | tt error | ss_cold mean code | ss_cold error | ff_hot mean code | ff_hot error |
+|---|---|---|---|---|---|---|
+| -0.5 | 1.996 | 0.098% | 1.996 | 0.098% | not read | not read |
+| 0.0 | 4.004 | 0.098% | 3.996 | 0.098% | not read | not read |
+| 0.3 | 5.203 | 0.078% | 5.203 | 0.078% | not read | not read |
+| 0.5 | 6.000 | 0.000% | 5.996 | 0.098% | not read | not read |
 
-| vin_fs | tt mean code | tt error | ss_cold mean code | ss_cold error | ff_hot error |
-|---|---|---|---|---|---|
-| -0.5 | 1.992 | 0.20% | 1.992 | 0.20% | 0.098% |
-| 0 | 4.000 | 0 | 4.000 | 0 | 0 |
-| 0.3 | 5.211 | 0.27% | 5.199 | 0.020% | 0.18% |
-| 0.5 | 6.008 | 0.20% | 6.004 | 0.098% | 0.098% |
+One count in 256 cycles is 0.098% of full scale. At 0.3 of full scale and tt, x1 is 32.7 mV rms with 184
+code changes, the fitted b1 and c are within 0.25% and 0.16% of 0.5 and 1, and no decision away
+from the thresholds differs from u + 4 x1 + 2 x2. The end-corrected error there is 0.025% of full
+scale. Each DAC unit is selected within one of every other unit over the 256 cycles.
 
-One count in 256 cycles is 0.098% of full scale. At 0.3 of full scale and tt, x1 is 30.0 mV rms
-with 169 code changes, the fitted b1 and c are within 0.21% and 0.33% of 0.5 and 1, and no
-decision away from the thresholds differs from u + 4 x1 + 2 x2. Each DAC unit is selected within
-one of every other unit over the 256 cycles.
-
-![Per-cycle x1, x2 and code](img/cycles_ss_cold_0p3.png)
-
-The plot is made by `scripts/plot_cycles.py` from the record of the `modulator_dc` run at ss_cold
-and vin_fs = 0.3 (schematic) of the first sign-off run, before the OTA1 changes; it was not redrawn.
+![Mean code against DC input](img/mean_code_dc.png)
 
 ## Blocks
 
 | block | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| bias | reference current after start-up | 4.93 uA | 3.03 uA | 7.50 uA | startup |
-| int1 | settling error at 140 ns, schematic | 0.032% | 0.054% | 0.027% | int1_settling |
-| int1 | settling error at 140 ns, extracted | 0.037% | 0.070% | 0.044% | int1_settling in `signoff/int1.toml` |
-| int1 | phase margin, differential / CM | 71 / 88 deg | 82 / 88 deg | 64 / 89 deg | int1_stability |
-| int1 | DAC gain error | 0.065% | 0.060% | 0.149% | dac_gain |
-| OTA1 | offset sigma, 40 seeds | 1.27 mV | | | ota1_offset |
-| int2 | update error over a 180 mV pattern | 0.87% | 0.97% | 0.86% | int2_step |
-| int2 | phase margin, differential / CM | 75 / 113 deg | 84 / 113 deg | 68 / 113 deg | int2_stability |
-| quantizer | summing-node CM in p1 | 373 mV | 374 mV | 373 mV | quantizer |
-| quantizer | worst trip error in y units, no mismatch | 2.75 mV | 20.25 mV | 24.75 mV | quantizer |
-| quantizer | worst trip error, 20 mismatch seeds | 73.75 mV | | | quantizer |
-| DAC | worst unit weight deviation, 20 cap_cmim draws | 0.153% | | | dac_weights |
-| whole circuit | analog power | 410 uW | | | power |
+| bias | reference current 15 us after a 5 us ramp | 4.93 uA | 3.03 uA | 7.50 uA | startup |
+| int1, int2 | output common-mode error after start-up | 28.0 mV | 22.9 mV | 34.4 mV | startup |
+| int1 | settling error at 140 ns, extracted | 0.042% | 0.072% | 0.034% | int1_settling |
+| int1 | phase margin, differential / CM | 74 / 89 deg | 83 / 89 deg | 67 / 89 deg | int1_stability |
+| int1 | DAC gain error, extracted | 0.085% | 0.088% | 0.095% | dac_gain |
+| int2 | update error over a 180 mV pattern | 0.87% | 0.98% | 0.86% | int2_step |
+| int2 | phase margin, differential / CM | 68 / 111 deg | 80 / 112 deg | 61 / 111 deg | int2_stability |
 
-The power figure holds the supply and the VCMI divider's current from vcm. The DWA logic runs in
-d_cosim and draws no power there. The int1 layout is 249 by 565 um (`doc/img/int1_layout.png`).
+The offset, trip-point and unit-weight rows, with their mismatch draws, are in the README's
+results table.
+
+## Power
+
+| part | power at tt, 1.2 V | source |
+|---|---|---|
+| analog, from vdd with the VCMI divider | 421.1 uW | power bench, whole circuit on transistors |
+| DWA logic | 8.2 uW | OpenSTA on the routed netlist, typical Liberty (25 C), activity of a -3 dBFS sine |
+| total | 429.3 uW | at most 550 uW |
+
+The analog figure is not split by block in this run. The block budgets are in the architecture
+notes. The routed DWA logic holds 299 cells on a 128.8 um square die, with 12.0 ns of setup slack
+at the slow corner and 0.235 ns of hold slack at the fast one (`doc/dwa.md`). The int1 layout is
+249 by 565 um (`doc/img/int1_layout.png`).
 
 ## Known limits of this cut
 
-- The DAC gain error is 0.149% at ff_hot against 0.1%, from OTA1's finite gain there.
-- With comparator mismatch, 12 of 20 seeds have a trip point more than 37.5 mV (y units) off.
-- The whole-modulator decks still simulate int1's schematic, not its extracted layout.
-- The real-number model and the routed DWA logic do not exist yet, so SNDR, dynamic range,
-  harmonics, total power and slack have no figure.
-- Noise is not simulated. The kT/C budget in `doc/coefficients.md` is a formula estimate.
+- The dynamic range misses 82 dB at ff_hot (80.7 dB), from OTA1's flicker noise.
+- harmonic_dwa has figures for 15 of its 20 draws, because the noise deck stops on the other five.
+- The model is not yet compared with the transistors in `modulator_dc`: its block simulations take
+  about 510 CPU s, which the twelve whole-modulator runs cannot carry inside CI's time yet.
+- The crossing runs were not repeated on the present circuits.

@@ -10,3 +10,8 @@ The start-up deck now also forces time points 2, 3, 4 and 6 ns after each pl edg
 start-up run then completes: 3.03 uA and 22.9 mV, 347 CPU s (`signoff sim signoff/tailorsigma.toml
 startup --corner ss_cold`, extracted int1). It was not rerun at tt and ff_hot, nor inside a whole
 `.ci/run`.
+
+The breakpoints are added by `deck()` whenever a supply ramp is given, and the `modulator_dc` and
+`power` decks ramp their supply over the first microsecond too. They therefore carry eight more
+breakpoints a cycle than they need, and in the clean-clone run of f5b8034 a `modulator_dc` run
+took 2210 to 2420 CPU s instead of 1670 to 1780 s. They should be limited to the start-up deck.
