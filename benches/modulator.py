@@ -114,7 +114,7 @@ def latch_breakpoint_lines(vdd, times_ns=LATCH_BREAKPOINTS_NS, name="break"):
     return lines
 
 
-def deck(mode, env, vin_fs, cycles_total, ramp=None):
+def deck(mode, env, vin_fs, cycles_total, ramp=None, ramp_breakpoints=False):
     vdd, vcm = env["vdd"], env["vcm"]
     vref = env["vrefp"] - env["vrefn"]
     model = (ROOT / "circuits" / "dwa_model.sp").read_text().replace("$ROOT", str(ROOT))
@@ -150,7 +150,7 @@ def deck(mode, env, vin_fs, cycles_total, ramp=None):
               "* CLOCKS AND CONTROL"]
     lines += clock_lines(vdd)
     lines += latch_breakpoint_lines(vdd)
-    if ramp:
+    if ramp_breakpoints:
         lines += latch_breakpoint_lines(vdd, RAMP_BREAKPOINTS_NS, "ramp_break")
     lines += [f"vrst rst_src 0 pwl(0 0 {START / 2:.3e} 0 {START / 2 + 1e-9:.3e} {vdd})",
               "rrst rst_src rst_n 100",
@@ -269,7 +269,7 @@ def power_figures(analog_uw, logic_uw):
 def startup(env):
     ramp, settle = 5e-6, 15e-6
     count = int((ramp + settle) / PERIOD) + 1
-    lines, stop = deck("start-up", env, 0.0, count, ramp=ramp)
+    lines, stop = deck("start-up", env, 0.0, count, ramp=ramp, ramp_breakpoints=True)
     # a measure exactly at the last time point is out of its interval, so the deck runs past it
     judged = ramp + settle
     outputs = ["x1p", "x1n", "x2p", "x2n"]

@@ -14,4 +14,4 @@ startup --corner ss_cold`, extracted int1). It was not rerun at tt and ff_hot, n
 The breakpoints are added by `deck()` whenever a supply ramp is given, and the `modulator_dc` and
 `power` decks ramp their supply over the first microsecond too. They therefore carry eight more
 breakpoints a cycle than they need, and in the clean-clone run of f5b8034 a `modulator_dc` run
-took 2210 to 2420 CPU s instead of 1670 to 1780 s. They should be limited to the start-up deck.
+took 2210 to 2420 CPU s instead of 1670 to 1780 s. The ff_hot runs finished within two minutes of their 45-minute time-out. `deck()` now adds them only where it is asked to, which the start-up deck alone does, so `modulator_dc` and `power` are back to the decks of the 73b8cc5 run. No whole run has been made with this change.
