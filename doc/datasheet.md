@@ -80,12 +80,12 @@ cycles and reads the mean code of the last 256. It also fits the loop equations 
 
 | vin_fs | tt mean code | tt error | ss_cold mean code | ss_cold error | ff_hot mean code | ff_hot error |
 |---|---|---|---|---|---|---|
-| -0.5 | 1.996 | 0.098% | 1.996 | 0.098% | not read | not read |
-| 0.0 | 4.004 | 0.098% | 3.996 | 0.098% | not read | not read |
-| 0.3 | 5.203 | 0.078% | 5.203 | 0.078% | not read | not read |
-| 0.5 | 6.000 | 0.000% | 5.996 | 0.098% | not read | not read |
+| -0.5 | 1.996 | 0.098% | 1.996 | 0.098% | 1.988 | 0.293% |
+| 0.0 | 4.004 | 0.098% | 3.996 | 0.098% | 4.000 | 0.000% |
+| 0.3 | 5.203 | 0.078% | 5.203 | 0.078% | 5.203 | 0.078% |
+| 0.5 | 6.000 | 0.000% | 5.996 | 0.098% | no figure | time-out |
 
-One count in 256 cycles is 0.098% of full scale. At 0.3 of full scale and tt, x1 is 32.7 mV rms with 184
+One count in 256 cycles is 0.098% of full scale. The ff_hot run at 0.5 reached its 45-minute time-out and gave no figure, because the decks carried the start-up deck's extra breakpoints (`doc/notes/startup_ramp_latch.md`). At 0.3 of full scale and tt, x1 is 32.7 mV rms with 184
 code changes, the fitted b1 and c are within 0.25% and 0.16% of 0.5 and 1, and no decision away
 from the thresholds differs from u + 4 x1 + 2 x2. The end-corrected error there is 0.025% of full
 scale. Each DAC unit is selected within one of every other unit over the 256 cycles.
