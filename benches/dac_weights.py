@@ -76,16 +76,25 @@ def main():
         print(f"w{unit}p_pct = {weight_p[unit]:.5f}")
     for unit in range(UNITS):
         print(f"w{unit}n_pct = {weight_n[unit]:.5f}")
-    differential = (weight_p + weight_n) / 2
     for unit in range(UNITS):
-        print(f"w{unit}d_pct = {differential[unit]:.5f}")
-    print(f"differential_spread_pct = {float(np.max(np.abs(differential))):.5f}")
-    spread = float(max(np.max(np.abs(weight_p)), np.max(np.abs(weight_n))))
-    if not math.isfinite(spread):
+        print(f"w{unit}d_pct = {(weight_p[unit] + weight_n[unit]) / 2:.5f}")
+    found = spreads(weight_p, weight_n)
+    if not all(math.isfinite(value) for value in found.values()):
         return 1
-    print(f"unit_spread_pct = {spread:.5f}")
+    for name, value in found.items():
+        print(f"{name} = {value:.5f}")
     return 0
 
+
+def spreads(weight_p_pct, weight_n_pct):
+    """The rows' figures from each unit's weight deviation in %, a side each.
+
+    unit_spread_pct is the largest deviation on either side, differential_spread_pct the largest
+    of (wp + wn) / 2, the weight that the differential loop sees."""
+    weight_p_pct, weight_n_pct = np.asarray(weight_p_pct, dtype=float), np.asarray(weight_n_pct, dtype=float)
+    differential = (weight_p_pct + weight_n_pct) / 2
+    return {"differential_spread_pct": float(np.max(np.abs(differential))),
+            "unit_spread_pct": float(max(np.max(np.abs(weight_p_pct)), np.max(np.abs(weight_n_pct))))}
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -20,6 +20,8 @@ UNITS = 8
 CODES = range(UNITS + 1)
 FIT_CODE = 4                        # four units to each reference, so no net DAC charge
 QUANTIZER_PASSES = 6
+QUANTIZER_BRACKET_MV = 64.0
+LEVEL_STEP_MV = 150.0               # one quantizer level in y units
 
 # the keys of the parameter file, in its order
 KEYS = (["vref", "b1", "c", "a0", "a1", "a2"]
@@ -39,6 +41,16 @@ SEGMENTS = [(-0.24, [4, 0, 3, 1, 4, 2, 4, 2]),
 CHANGE_NS = 50.0
 EDGE_NS = 1.0
 
+# UNIT WEIGHTS
+# The integrator cycles go on into the unit-weight cycles of weight_sequence: code 6 at +0.24 V
+# takes x1 from about +45 mV to near zero, and units 7 and 8 settle the balancing input before
+# units 1 to 8 are measured (index 0 is unit 1).
+BRIDGE_CODE = 6
+WEIGHT_SETTLE_UNITS = (6, 7)
+# readings late in p1, where int2 and the summer sample x1, and late in p2
+WEIGHT_P1_NS = 148.0
+WEIGHT_P2_NS = 311.0
+
 # NOISE
 # sweep of the static .noise runs, in points a decade and Hz
 NOISE_SWEEP = (10, BAND[0], 1e11)
@@ -47,6 +59,16 @@ NOISE_SWEEP = (10, BAND[0], 1e11)
 # droop, which raises its noise gain below about 40 Hz at tt. In the loop that leak carries away
 # a negligible charge in one cycle, so the static spectrum is not used there.
 FLICKER_FIT = (2e3, BAND[1])
+# The static noise deck's operating point, one start after another until one converges with x1
+# within NOISE_OP_X1_V of zero and its common mode within NOISE_OP_CM_V of vcm: the node shunt in
+# ohms of each start. The shunt is noiseless; at 1e10 ohm it moves the tt estimate by 0.4% against
+# 1e12. In the 20 draws at tt, 1e10 failed for two draws and 1e12 for four others, never the same
+# ones. The common-mode window takes in a real shift, such as the 64 mV of OTA1 with its output
+# mirrors halved, and rejects the far solutions that a start can fall into, 130 mV high for one
+# draw (doc/notes/model_noise_operating_point.md).
+NOISE_STARTS = (1e10, 1e12)
+NOISE_OP_X1_V = 0.01
+NOISE_OP_CM_V = 0.1
 # .noise generators by kind: the kit's PSP, rppd (r3_cmc) and cap_cmim series resistor name them
 FLICKER = {"flicker", "body 1/f noise", "1overf"}
 LEAKAGE = {"igs", "igd", "ibs", "ibd", "end 1 parasitic shot noise", "end 2 parasitic shot noise"}
@@ -133,6 +155,24 @@ def summer_weights(u, x1, x2, summing):
 def sequence():
     """(code, u) of every cycle, the warm-up first."""
     return [WARM_UP] + [(code, u) for u, codes in SEGMENTS for code in codes]
+
+
+def one_hot(unit):
+    return np.array([1 if other == unit else 0 for other in range(UNITS)])
+
+
+def weight_sequence(vref):
+    """(selection, u) of the unit-weight cycles that follow the integrator cycles.
+
+    A bridge cycle keeps the last u, so that the last integrator update is read at one u, and
+    brings x1 near zero. Then u is the DAC level of one unit, so that each cycle's input charge
+    cancels that of the one selected unit and x1 holds. Two cycles settle the new input, units 1
+    to 8 follow one a cycle, and a last cycle gives the p1 reading after unit 8's p2, as in the
+    dac_weights deck."""
+    u = vref / 4 * (1 - UNITS / 2)
+    bridge = (thermometer(BRIDGE_CODE), SEGMENTS[-1][0])
+    units = list(WEIGHT_SETTLE_UNITS) + list(range(UNITS)) + [0]
+    return [bridge] + [(one_hot(unit), u) for unit in units]
 
 
 def integrator_parameters(readings, steps, weights, vref):
@@ -397,12 +437,28 @@ def trip_points(log):
     return trips, found["g"]
 
 
+def trip_error_max_mv(trips):
+    """Largest distance in mV of y units of trip points 1..8 (in volts) from the ideal thresholds.
+
+    The ideal thresholds lie half a level step either side of each level: (2j - 9) 75 mV."""
+    trips = np.asarray(trips, dtype=float)
+    if trips.shape != (UNITS,) or not np.all(np.isfinite(trips)):
+        raise ParameterError(f"trip points: {UNITS} finite values needed, got {trips}")
+    ideal = LEVEL_STEP_MV / 2 * (2 * np.arange(1, UNITS + 1) - UNITS - 1)
+    return float(np.max(np.abs(1000 * trips - ideal)))
+
+
 def unit_weights(log):
     """Relative DAC unit weights of each side, mean 1, from the readings of the dac_weights deck."""
     try:
         end_of_p1, end_of_p2, vref = dac_weights.read_log(Path(log))
     except (OSError, ValueError) as error:
         raise ParameterError(f"{log}: {error}") from None
+    return weights_from(end_of_p1, end_of_p2, vref, log)
+
+
+def weights_from(end_of_p1, end_of_p2, vref, log):
+    """Relative unit weights from readings in the form of dac_weights.read_log."""
     first = dac_weights.FIRST_CYCLE
     if (any(j not in end_of_p1 for j in range(first, first + UNITS + 1))
             or any(j not in end_of_p2 for j in range(first, first + UNITS)) or len(vref) != 2):
@@ -478,24 +534,28 @@ def pwl(values, offset_ns=CHANGE_NS):
     return "pwl(" + " ".join(points) + ")"
 
 
-def integrator_deck(env, steps):
+def integrator_deck(env, steps, weight_cycles=()):
+    """The integrator steps (code, u), then the unit-weight cycles (selection, u)."""
     vdd, vcm = env["vdd"], env["vcm"]
-    codes = [code for code, _ in steps]
-    inputs = [u for _, u in steps]
-    stop = modulator.START + len(steps) * modulator.PERIOD + (modulator.SUMMING_SAMPLE_NS + 5) * 1e-9
-    lines = deck_start(env, "* tailorsigma model blocks, int1 and int2 steps", INT1_LEVELS)
+    selections = [thermometer(code) for code, _ in steps] + [selection for selection, _ in weight_cycles]
+    inputs = [u for _, u in steps] + [u for _, u in weight_cycles]
+    if weight_cycles:
+        stop = modulator.START + (len(selections) - 1) * modulator.PERIOD + (WEIGHT_P1_NS + 7) * 1e-9
+    else:
+        stop = modulator.START + len(steps) * modulator.PERIOD + (modulator.SUMMING_SAMPLE_NS + 5) * 1e-9
+    lines = deck_start(env, "* tailorsigma model blocks, int1 and int2 steps and DAC unit weights",
+                       INT1_LEVELS)
     lines += ["", "* SUPPLY, REFERENCES AND BIAS"] + supply_lines(env)
     lines += ["", "* INPUT",
               f"vinp inp_src 0 {pwl([vcm + u / 2 for u in inputs])}", "rinp inp_src inp 500",
               f"vinn inn_src 0 {pwl([vcm - u / 2 for u in inputs])}", "rinn inn_src inn 500",
               "", "* SELECTION"]
     for unit in range(UNITS):
-        levels = [vdd * thermometer(code)[unit] for code in codes]
+        levels = [vdd * selection[unit] for selection in selections]
         lines += [f"vs{unit} s{unit} 0 {pwl(levels)}",
                   f"rs{unit} s{unit} sel{unit} 100"]
 
-    # clock buffers in the order of the dac_weights deck, so that a seeded run draws the same
-    # mismatch for int1 there and here
+    # the unit weights come from this run too, so the model's weights and fits share one draw
     lines += ["", "* CLOCKS"] + modulator.clock_lines(vdd)
     lines += [f"xb{name} {name} {name}_buf {name}b_buf vdd 0 clkbuf" for name in ("p1", "p1d", "p2", "p2d")]
     phases = " ".join(f"{name}_buf {name}b_buf" for name in ("p1", "p1d", "p2", "p2d"))
@@ -508,6 +568,8 @@ def integrator_deck(env, steps):
               "cyp yp 0 0.3p", "cyn yn 0 0.3p", ""]
     lines += INITIAL_STATE
     saved = "v(x1p) v(x1n) v(x2p) v(x2n) v(yp) v(yn) v(inp) v(inn)"
+    if weight_cycles:
+        saved += " v(xi.vgp) v(xi.vgn) v(vcmi) v(vrefp) v(vrefn)"
     lines += [".options klu",
               f".save {saved}", ".control", f"tran 0.1n {stop:.6e} 0 1n",
               f"wrdata integrators.txt {saved}", ".endc", ".end"]
@@ -530,6 +592,43 @@ def integrator_readings(path, count):
         raise ParameterError(f"{path}: {error}") from None
 
 
+def weight_readings(path, first):
+    """end_of_p1, end_of_p2 and vref in the form of dac_weights.read_log, from the record.
+
+    Cycle first of the record is read as the dac_weights deck's FIRST_CYCLE; vref is the mean
+    of each reference from the start of cycle first to its last p1 reading."""
+    try:
+        data = cycles.read_wrdata(path)
+        time = data["time"]
+        start = modulator.START + modulator.PERIOD * np.arange(first, first + UNITS + 1)
+        p1 = start + WEIGHT_P1_NS * 1e-9
+        p2 = start[:-1] + WEIGHT_P2_NS * 1e-9
+        if time[-1] < p1[-1]:
+            raise cycles.RecordError("the record ends before the last unit-weight reading")
+
+        def at(node, when):
+            return cycles.sample(time, data[f"v({node})"], when)
+
+        in_p1 = np.column_stack([at(node, p1) for node in ("x1p", "x1n", "xi.vgp", "xi.vgn", "vcmi")])
+        in_p2 = np.column_stack([at(node, p2) for node in ("xi.vgp", "xi.vgn")])
+        window = (time >= start[0]) & (time <= p1[-1])
+        if np.count_nonzero(window) < 2:
+            raise cycles.RecordError("no points in the unit-weight cycles")
+        span = time[window][-1] - time[window][0]
+        steps = np.diff(time[window])
+
+        def mean(values):
+            return float(np.sum(steps * (values[1:] + values[:-1]) / 2) / span)
+
+        vref = {name: mean(data[f"v({node})"][window]) for name, node in (("vref_p", "vrefp"), ("vref_n", "vrefn"))}
+    except (cycles.RecordError, KeyError) as error:
+        raise ParameterError(f"{path}: {error}") from None
+    key = dac_weights.FIRST_CYCLE
+    end_of_p1 = {key + index: [float(value) for value in row] for index, row in enumerate(in_p1)}
+    end_of_p2 = {key + index: [float(value) for value in row] for index, row in enumerate(in_p2)}
+    return end_of_p1, end_of_p2, vref
+
+
 def probe_nodes(netlist):
     """Names of int1's top-plate and bottom-plate nets: flat in an extracted netlist, else nested."""
     if "xnetwork_topp" in Path(netlist).read_text():
@@ -541,7 +640,17 @@ def probe_nodes(netlist):
     return top, bottom
 
 
-def noise_deck(env):
+def alter_phases(held, vdd):
+    """alter lines that close the switches of phase held ('p1' or 'p2') and open the other's."""
+    lines = []
+    for phase in ("p1", "p2"):
+        on = vdd if phase == held else 0
+        for name, level in ((phase, on), (f"{phase}b", vdd - on), (f"{phase}d", on), (f"{phase}db", vdd - on)):
+            lines.append(f"alter v{name} dc = {level}")
+    return lines
+
+
+def noise_deck(env, rshunt=NOISE_STARTS[0]):
     vdd, vcm = env["vdd"], env["vcm"]
     top, bottom = probe_nodes(env["netlist"])
 
@@ -578,7 +687,8 @@ def noise_deck(env):
               "edrop_n x1n fb_n vcm vcmi 1", "lfb_n fb_n xi.vgn 1e9",
               "rsense_p x1p sense 1e7 noisy=0", "rsense_n x1n sense 1e7 noisy=0",
               "eshift shifted sense xi.vbload vcm 1", "lcm shifted xi.cmfb 1e9",
-              ".option rshunt=1e12",
+              "* The shunt on every node is noiseless; the bench chooses it (see NOISE_STARTS).",
+              f".option rshunt={rshunt:g}",
               "",
               "* PROBES",
               "* Noiseless readouts that load nothing: the mean voltage across the eight sampling units",
@@ -587,13 +697,16 @@ def noise_deck(env):
               "bheld held 0 v = (v(x1p) - v(xi.vgp)) - (v(x1n) - v(xi.vgn))",
               "",
               ".control",
+              "* The p2 operating point comes first: with some mismatch draws the p1 one converges",
+              "* only from there.",
+              *alter_phases("p2", vdd),
+              "op",
+              *alter_phases("p1", vdd),
               "* each noise run leaves its spectra in the first of its two plots",
               f"noise v(sampled) vinp {sweep}",
               "setplot noise1",
               "wrdata noise_sampling.txt onoise_spectrum"]
-    for name, level in (("p1", 0), ("p1b", vdd), ("p1d", 0), ("p1db", vdd),
-                        ("p2", vdd), ("p2b", 0), ("p2d", vdd), ("p2db", 0)):
-        lines.append(f"alter v{name} dc = {level}")
+    lines += alter_phases("p2", vdd)
     lines += ["* one point a summary keeps every generator's spectrum",
               f"noise v(held) vinp {sweep} 1",
               "setplot noise3",
@@ -625,19 +738,23 @@ def measure(env, folder):
     figures = {}
     params = {"vref": vref}
 
-    # DAC UNIT WEIGHTS
-    lines = reused_deck(env, "dac_weights.sp", "* tailorsigma model blocks, DAC unit weights", INT1_LEVELS)
-    figures["cpu_dac_weights_s"] = modulator.run_ngspice(env, lines, "dac_weights")
-    weight_p, weight_n = unit_weights(env["dir"] / "dac_weights.log")
+    # INTEGRATORS, SUMMER AND DAC UNIT WEIGHTS
+    steps = sequence()
+    weight_cycles = weight_sequence(vref)
+    figures["cpu_integrators_s"] = modulator.run_ngspice(env, integrator_deck(env, steps, weight_cycles),
+                                                         "integrators")
+    record = env["dir"] / "integrators.txt"
+    # the unit-weight cycles start after the bridge cycle and the settling ones
+    first = len(steps) + 1 + len(WEIGHT_SETTLE_UNITS)
+    weight_p, weight_n = weights_from(*weight_readings(record, first), record)
     for unit in range(UNITS):
         params[f"unit_p_{unit + 1}"] = weight_p[unit]
         params[f"unit_n_{unit + 1}"] = weight_n[unit]
+    # the DAC rows' figures, from the same draw as the model's weights
+    figures.update(dac_weights.spreads(100 * (np.array(weight_p) - 1), 100 * (np.array(weight_n) - 1)))
     weights = (np.array(weight_p) + np.array(weight_n)) / 2
 
-    # INTEGRATORS AND SUMMER
-    steps = sequence()
-    figures["cpu_integrators_s"] = modulator.run_ngspice(env, integrator_deck(env, steps), "integrators")
-    readings = integrator_readings(env["dir"] / "integrators.txt", len(steps))
+    readings = integrator_readings(record, len(steps))
     fit = integrator_parameters(readings, steps, weights, vref)
     params["b1"] = fit["b1"]
     params["c"] = fit["c"]
@@ -657,10 +774,14 @@ def measure(env, folder):
     figures["summer_gain_u"] = gain_u
 
     # QUANTIZER
-    # Six passes of the bisection leave each trip point within 2 mV in y units, 1.3% of a level
-    # step, at two thirds of the nine passes' CPU time. The bisection's own figure has
-    # 'error' in its name, which run_ngspice reads as a failure, so it is not printed.
+    # The brackets start QUANTIZER_BRACKET_MV either side of each ideal threshold, more than
+    # the 37.5 mV that the quantizer rows allow, and six passes leave each trip point within
+    # 1 mV in y units, at two thirds of the nine passes' CPU time. A trip point outside its
+    # bracket voids the run. The bisection's own figure has 'error' in its name, which
+    # run_ngspice reads as a failure, so it is not printed; trip_error_max_mv is the same figure.
     edits = {"let passes = 9": f"let passes = {QUANTIZER_PASSES}",
+             "let lo = ideal - 128": f"let lo = ideal - {QUANTIZER_BRACKET_MV:g}",
+             "let hi = ideal + 128": f"let hi = ideal + {QUANTIZER_BRACKET_MV:g}",
              '    echo "trip_error_max_mv = $&worst"': None}
     lines = reused_deck(env, "quantizer.sp", "* tailorsigma model blocks, quantizer trip points",
                         ("quantizer.sp",), edits)
@@ -669,13 +790,30 @@ def measure(env, folder):
     for j in range(UNITS):
         params[f"trip_{j + 1}"] = trips[j]
     figures["quantizer_g"] = g
+    # the quantizer rows' figures, from the same draw as the model's trip points
+    figures["trip_error_max_mv"] = trip_error_max_mv(trips)
+    figures.update(read_named(env["dir"] / "quantizer.log", ["preamp_cm_p1_mv"]))
 
     # NOISE
-    figures["cpu_noise_s"] = modulator.run_ngspice(env, noise_deck(env), "noise")
-    # the p2 operating point must hold x1 at zero and its common mode at vcm
-    operating = read_named(env["dir"] / "noise.log", ["noise_op_x1", "noise_op_x1_cm"])
-    if abs(operating["noise_op_x1"]) > 0.01 or abs(operating["noise_op_x1_cm"] - env["vcm"]) > 0.05:
-        raise ParameterError(f"noise operating point off: {operating}")
+    # The p2 operating point must hold x1 at zero and its common mode near vcm. A start whose
+    # operating point does not converge, or converges elsewhere, is followed by the next one.
+    figures["cpu_noise_s"] = 0.0
+    tried = []
+    for start, rshunt in enumerate(NOISE_STARTS, start=1):
+        cpu, failure = modulator.try_ngspice(env, noise_deck(env, rshunt), "noise")
+        figures["cpu_noise_s"] += cpu
+        if failure:
+            tried.append(f"rshunt {rshunt:g}: ngspice failed")
+            continue
+        operating = read_named(env["dir"] / "noise.log", ["noise_op_x1", "noise_op_x1_cm"])
+        if (abs(operating["noise_op_x1"]) > NOISE_OP_X1_V
+                or abs(operating["noise_op_x1_cm"] - env["vcm"]) > NOISE_OP_CM_V):
+            tried.append(f"rshunt {rshunt:g}: operating point off, {operating}")
+            continue
+        figures["noise_start"] = start
+        break
+    else:
+        raise ParameterError(f"noise deck: no start gave an operating point ({'; '.join(tried)})")
     holding = noise_kinds(*read_raw(env["dir"] / "noise_holding.raw"))
     terms = noise_terms(spectrum(env["dir"] / "noise_sampling.txt"), holding, params["b1"])
     params["noise_rms_v"] = terms.pop("noise_rms_v")

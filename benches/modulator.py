@@ -163,7 +163,16 @@ def deck(mode, env, vin_fs, cycles_total, ramp=None, ramp_breakpoints=False):
 
 
 def run_ngspice(env, lines, name):
-    """Run a deck and return its CPU time."""
+    """Run a deck and return its CPU time; a failed run ends the bench."""
+    cpu, failure = try_ngspice(env, lines, name)
+    if failure:
+        print(failure, file=sys.stderr)
+        sys.exit(f"modulator: ngspice failed on {env['dir'] / (name + '.sp')}")
+    return cpu
+
+
+def try_ngspice(env, lines, name):
+    """Run a deck; return its CPU time and, if it failed, the end of its output, else None."""
     workdir = env["dir"]
     workdir.mkdir(parents=True, exist_ok=True)
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
@@ -184,9 +193,8 @@ def run_ngspice(env, lines, name):
     # ngspice goes on without a d_cosim library it cannot open, with every logic output low
     fatal += [line for line in output.splitlines() if "cannot open shared library" in line]
     if result.returncode != 0 or fatal or "simulation interrupted" in output:
-        print(result.stdout[-4000:], file=sys.stderr)
-        sys.exit(f"modulator: ngspice failed on {path}")
-    return cpu
+        return cpu, result.stdout[-4000:]
+    return cpu, None
 
 
 def per_cycle(data, first, count, vdd):

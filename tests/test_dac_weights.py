@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 import numpy as np
+import pytest
 
 SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "dac_weights.py"
 FIRST_CYCLE = 10
@@ -120,3 +121,18 @@ def test_an_unbalanced_input_prints_no_figure(tmp_path):
     status, figures = run(tmp_path)
     assert status != 0
     assert "unit_spread_pct" not in figures
+
+
+def test_spreads_pick_the_worst_unit_in_either_order():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("dac_weights_module", SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    p = np.array([0.10, -0.02, 0, 0, 0, 0, 0, -0.08])
+    n = np.array([-0.04, 0.03, 0, 0, 0, 0, 0, 0.20])
+    found = module.spreads(p, n)
+    assert found["unit_spread_pct"] == pytest.approx(0.20)
+    assert found["differential_spread_pct"] == pytest.approx(0.06)
+    swapped = module.spreads(n[::-1], p[::-1])
+    assert swapped["unit_spread_pct"] == pytest.approx(0.20)
+    assert swapped["differential_spread_pct"] == pytest.approx(0.06)

@@ -473,3 +473,85 @@ def test_an_edit_of_a_line_the_deck_lacks_fails(tmp_path):
     with pytest.raises(ParameterError):
         blocks.reused_deck(deck_env(tmp_path), "quantizer.sp", "* title", ("quantizer.sp",),
                            {"let passes = 12": "let passes = 6"})
+
+
+# THE QUANTIZER ROWS' FIGURE
+def test_trip_error_is_the_largest_distance_from_the_ideal_thresholds():
+    ideal = np.array([-525, -375, -225, -75, 75, 225, 375, 525]) / 1000
+    assert blocks.trip_error_max_mv(ideal) == pytest.approx(0, abs=1e-9)
+    # one comparator 30 mV high, another 12 mV low: the larger counts, whichever comes first
+    high_first = ideal + np.array([0, 0.030, 0, 0, 0, -0.012, 0, 0])
+    low_first = ideal + np.array([0, -0.012, 0, 0, 0, 0.030, 0, 0])
+    assert blocks.trip_error_max_mv(high_first) == pytest.approx(30)
+    assert blocks.trip_error_max_mv(low_first) == pytest.approx(30)
+    # trip points at twice their value read as far off as the outer threshold
+    assert blocks.trip_error_max_mv(ideal * 2) == pytest.approx(525)
+    # trip points of the wrong sign are compared with the thresholds of their own index
+    assert blocks.trip_error_max_mv(-ideal) == pytest.approx(1050)
+
+
+def test_trip_error_of_missing_or_garbled_trip_points_fails():
+    with pytest.raises(ParameterError):
+        blocks.trip_error_max_mv([-0.525, -0.375, -0.225, -0.075, 0.075, 0.225, 0.375])
+    with pytest.raises(ParameterError):
+        blocks.trip_error_max_mv([-0.525, -0.375, math.nan, -0.075, 0.075, 0.225, 0.375, 0.525])
+
+
+# UNIT WEIGHTS IN THE INTEGRATOR RUN
+def test_weight_sequence_balances_one_unit_a_cycle_after_a_bridge():
+    cycles_ = blocks.weight_sequence(VREF)
+    selection, u = cycles_[0]
+    assert list(selection) == list(blocks.thermometer(blocks.BRIDGE_CODE))
+    assert u == blocks.SEGMENTS[-1][0]
+    measured = cycles_[1 + len(blocks.WEIGHT_SETTLE_UNITS):]
+    assert [int(np.argmax(selection)) for selection, _ in measured] == list(range(8)) + [0]
+    for selection, u in cycles_[1:]:
+        assert selection.sum() == 1
+        # the input cancels one unit's DAC level, -0.45 V at Vref = 0.6 V
+        assert u == pytest.approx(blocks.dac_level(selection, np.ones(8), VREF))
+        assert u == pytest.approx(-0.45)
+
+
+def weight_record(path, first, weights_p, weights_n, end_cycle=None):
+    """A record whose Cf1 charges step by the units' weights, one unit a cycle from cycle first."""
+    period, start = blocks.modulator.PERIOD, blocks.modulator.START
+    unit_step = VREF / 16
+    last = first + 9 if end_cycle is None else end_cycle
+    time = np.arange(0, start + last * period + 160e-9, 1e-9)
+    cycle = np.floor((time - start) / period).astype(int)
+    # each unit's charge reaches Cf1 in the p2 of its cycle; count it from the next cycle on
+    done = np.clip(cycle - first, 0, 8)
+    on_p = 0.377 - np.array([np.sum(weights_p[:k] - 1) for k in done]) * unit_step
+    on_n = 0.377 + np.array([np.sum(weights_n[:k] - 1) for k in done]) * unit_step
+    columns = {"time": time, "v(x1p)": 0.25 + on_p, "v(x1n)": 0.25 + on_n,
+               "v(xi.vgp)": np.full_like(time, 0.25), "v(xi.vgn)": np.full_like(time, 0.25),
+               "v(vcmi)": np.full_like(time, 0.25), "v(vrefp)": np.full_like(time, 0.9),
+               "v(vrefn)": np.full_like(time, 0.3)}
+    names = list(columns)
+    lines = [" ".join(names)] + [" ".join(f"{columns[name][i]:.12e}" for name in names) for i in range(len(time))]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_unit_weights_are_read_from_the_integrator_record(tmp_path):
+    weights_p = 1 + np.array([5, -2, 0, 8, -6, 1, -3, -3]) * 1e-4
+    weights_n = 1 + np.array([-4, 3, 2, -1, 0, 6, -5, -1]) * 1e-4
+    weight_record(tmp_path / "integrators.txt", 21, weights_p, weights_n)
+    p1, p2, vref = blocks.weight_readings(tmp_path / "integrators.txt", 21)
+    assert vref == pytest.approx({"vref_p": 0.9, "vref_n": 0.3})
+    read_p, read_n = blocks.weights_from(p1, p2, vref, "record")
+    assert read_p == pytest.approx(weights_p - np.mean(weights_p) + 1, abs=1e-9)
+    assert read_n == pytest.approx(weights_n - np.mean(weights_n) + 1, abs=1e-9)
+    # read from one cycle too early, every unit takes its neighbour's weight
+    early_p, _ = blocks.weights_from(*blocks.weight_readings(tmp_path / "integrators.txt", 20), "record")
+    assert early_p != pytest.approx(read_p, abs=1e-6)
+
+
+def test_a_record_that_ends_early_or_lacks_a_node_fails(tmp_path):
+    weight_record(tmp_path / "integrators.txt", 21, np.ones(8), np.ones(8), end_cycle=28)
+    with pytest.raises(ParameterError):
+        blocks.weight_readings(tmp_path / "integrators.txt", 21)
+    weight_record(tmp_path / "integrators.txt", 21, np.ones(8), np.ones(8))
+    text = (tmp_path / "integrators.txt").read_text().replace("v(vcmi)", "v(other)", 1)
+    (tmp_path / "short.txt").write_text(text)
+    with pytest.raises(ParameterError):
+        blocks.weight_readings(tmp_path / "short.txt", 21)
