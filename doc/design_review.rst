@@ -183,7 +183,7 @@ are listed in ``signoff/pending``.
    * - F7
      - A whole-modulator run cost 1640 to 1930 CPU s
      - blocker
-     - KLU and a 20 ns largest step; the figures at reltol=1e-4 agree within one count of 256 (README). The extracted int1 enters with its fingers merged, at the schematic's device count (``doc/notes/int1_extracted_fingers.md``)
+     - KLU and a 20 ns largest step; the figures at reltol=1e-4 agree within one count of 256 (README). The extracted int1 enters with its fingers merged, at the schematic's device count (``doc/notes/int1_extracted_fingers.md``). CI's time: the quantizer and DAC rows read the model bench's runs, and the unit weights come from its integrator run (``doc/notes/ci_run_time.md``)
      - ``cpu_s`` of every ``modulator_dc`` run and the CI wall time in the README
      - yes, above the 1200 s aim
    * - F8
@@ -207,9 +207,9 @@ are listed in ``signoff/pending``.
    * - P2
      - The quantizer bench and the model's block runs would add 50 to 76 minutes
      - major
-     - Trip points by bisection in one run; one model bench per corner and seed
-     - ``cpu_s`` of ``quantizer``; the model bench
-     - quantizer yes, model not built
+     - Trip points by bisection in one run; one model bench per corner and seed, whose quantizer and unit-weight runs also give the quantizer and DAC rows their figures
+     - ``cpu_s`` of the model bench in the README
+     - yes
    * - P3
      - Faults patched into circuits of a drawn block no longer reach the decks
      - major

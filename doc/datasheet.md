@@ -4,7 +4,7 @@ Tailorsigma converts a differential audio input into a 9-level code at 3.072 MHz
 second-order CIFF modulator with delaying integrators, NTF = (1 - z^-1)^2, and DWA on the eight
 unit capacitors of the feedback DAC. This sheet describes the transistor-level design with int1
 drawn and the DWA logic placed and routed. Every figure names the bench that made it and comes from
-`.ci/run` on a clean clone of f5b8034 (see the README for the run). int1 is simulated from its
+`.ci/run` on a clean clone of 0927afa (see the README for the run). int1 is simulated from its
 extracted layout (capacitance only) in every deck that uses it, and the other blocks from their
 schematics. The model's figures come from the real-number model with parameters from block
 simulations at the same corner, and its noise is an estimate from .noise.
@@ -46,24 +46,24 @@ samples, and the dynamic range is the SNR of a -60 dBFS tone plus 60 dB.
 
 | figure (model) | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| SNDR at -3 dBFS | 80.5 dB | 81.1 dB | 78.7 dB | at least 78 dB |
-| dynamic range | 83.1 dB | 84.3 dB | 80.7 dB | at least 82 dB |
-| worst in-band harmonic, DWA on | -92.5 dBc | -90.1 dBc | -88.3 dBc | |
-| worst in-band harmonic, DWA on, 15 of 20 mismatch draws | -89.2 dBc worst | | | at most -88 dBc |
-| SNDR / worst harmonic, DWA off | 80.5 dB / -93.3 dBc | 81.3 dB / -91.5 dBc | 78.6 dB / -89.0 dBc | not judged |
+| SNDR at -3 dBFS | 80.3 dB | 81.3 dB | 78.5 dB | at least 78 dB |
+| dynamic range | 83.1 dB | 84.5 dB | 80.6 dB | at least 82 dB |
+| worst in-band harmonic, DWA on | -92.5 dBc | -91.7 dBc | -89.0 dBc | |
+| worst in-band harmonic, DWA on, 20 mismatch draws | -89.6 dBc worst | | | at most -88 dBc |
+| SNDR / worst harmonic, DWA off | 80.4 dB / -93.1 dBc | 81.2 dB / -91.1 dBc | 78.6 dB / -89.0 dBc | not judged |
 
-The dynamic range misses its limit at ff_hot. The in-band noise estimate there is 9.2e-10 V²,
-and OTA1's flicker noise takes 6.5e-10 V² of it against the 3e-10 V² that the noise budget allows.
+The dynamic range misses its limit at ff_hot. The in-band noise estimate there is 9.4e-10 V²,
+and OTA1's flicker noise takes 6.6e-10 V² of it against the 3e-10 V² that the noise budget allows.
 The harmonics come mostly from int1's cubic gain term, so DWA changes them little with the unit
-mismatch of the drawn array. Five of the twenty mismatch draws gave no figure, because the static
-noise deck found no operating point (`doc/notes/model_noise_operating_point.md`).
+mismatch of the drawn array. Two of the twenty mismatch draws took their noise estimate from the
+second start of the static noise deck (`doc/notes/model_noise_operating_point.md`).
 
 | noise estimate from .noise, in band, input-referred (V²) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | kT/C of the sampling | 4.2e-11 | 3.0e-11 | 5.6e-11 |
-| OTA1 thermal | 1.6e-10 | 1.1e-10 | 2.2e-10 |
-| OTA1 flicker | 5.1e-10 | 3.8e-10 | 6.5e-10 |
-| sum | 7.1e-10 | 5.1e-10 | 9.2e-10 |
+| OTA1 thermal | 1.6e-10 | 1.0e-10 | 2.2e-10 |
+| OTA1 flicker | 5.1e-10 | 3.8e-10 | 6.6e-10 |
+| sum | 7.1e-10 | 5.1e-10 | 9.4e-10 |
 
 ![Model output spectrum](img/model_spectrum.png)
 
@@ -82,13 +82,13 @@ cycles and reads the mean code of the last 256. It also fits the loop equations 
 |---|---|---|---|---|---|---|
 | -0.5 | 1.996 | 0.098% | 1.996 | 0.098% | 1.988 | 0.293% |
 | 0.0 | 4.004 | 0.098% | 3.996 | 0.098% | 4.000 | 0.000% |
-| 0.3 | 5.203 | 0.078% | 5.203 | 0.078% | 5.203 | 0.078% |
-| 0.5 | 6.000 | 0.000% | 5.996 | 0.098% | no figure | time-out |
+| 0.3 | 5.199 | 0.020% | 5.199 | 0.020% | 5.203 | 0.078% |
+| 0.5 | 6.000 | 0.000% | 5.996 | 0.098% | 6.004 | 0.098% |
 
-One count in 256 cycles is 0.098% of full scale. The ff_hot run at 0.5 reached its 45-minute time-out and gave no figure, because the decks carried the start-up deck's extra breakpoints (`doc/notes/startup_ramp_latch.md`). At 0.3 of full scale and tt, x1 is 32.7 mV rms with 184
-code changes, the fitted b1 and c are within 0.25% and 0.16% of 0.5 and 1, and no decision away
-from the thresholds differs from u + 4 x1 + 2 x2. The end-corrected error there is 0.025% of full
-scale. Each DAC unit is selected within one of every other unit over the 256 cycles.
+One count in 256 cycles is 0.098% of full scale. At 0.3 of full scale and tt, x1 is 30.1 mV rms
+with 178 code changes, the fitted b1 and c are within 0.25% and 0.16% of 0.5 and 1, and no decision
+away from the thresholds differs from u + 4 x1 + 2 x2. The end-corrected error there is 0.025% of
+full scale. Each DAC unit is selected within one of every other unit over the 256 cycles.
 
 ![Mean code against DC input](img/mean_code_dc.png)
 
@@ -122,8 +122,8 @@ at the slow corner and 0.235 ns of hold slack at the fast one (`doc/dwa.md`). Th
 
 ## Known limits of this cut
 
-- The dynamic range misses 82 dB at ff_hot (80.7 dB), from OTA1's flicker noise.
-- harmonic_dwa has figures for 15 of its 20 draws, because the noise deck stops on the other five.
+- The dynamic range misses 82 dB at ff_hot (80.6 dB), from OTA1's flicker noise.
 - The model is not yet compared with the transistors in `modulator_dc`: its block simulations take
-  about 510 CPU s, which the twelve whole-modulator runs cannot carry inside CI's time yet.
+  about 380 CPU s a run, which the twelve whole-modulator runs cannot carry inside CI's time yet
+  (the clean-clone CI run took 110 of its 120 minutes).
 - The crossing runs were not repeated on the present circuits.

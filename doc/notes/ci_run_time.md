@@ -32,3 +32,12 @@ At tt the model bench took 307 CPU s, of which the integrator and weight run 177
 single runs beside other simulations on this machine (`signoff sim signoff/tailorsigma.toml model
 --corner tt`). A 289-cycle `modulator_dc` run at tt and 0.3 of full scale took 1963 CPU s beside
 the same load. The README records the clean-clone run's times.
+
+## Result
+The clean-clone CI run of 0927afa ended with status 0 after 6610 s (110 minutes): int1's
+configuration about 4 minutes, the spec rows 5373 s and the faults 989 s. The 23 model bench runs
+took 348 to 418 CPU s (652 s for the draw whose first noise start failed) and filled the workers
+for about 17 minutes; the twelve `modulator_dc` runs took 2002 to 2156 CPU s in two waves of about
+34 minutes. The margin to CI's 120 minutes is 10 minutes, so CI cannot carry the model comparison
+in `modulator_dc` (about 13 more minutes) until the whole-modulator runs are cut; the aims of 1200
+CPU s a run and 75 minutes of CI are missed.
