@@ -67,7 +67,7 @@ weights from the integrator run), so each seed's draw serves the rows and the mo
 | dac_unit_differential, 20 draws (%, model bench) | at most 0.18 | 0.116 (worst of 20) |  |  |
 
 It ended SIGNOFF OPEN. Not met or without a figure there, each listed in `signoff/pending`:
-- dynamic_range at ff_hot (80.6 dB, OTA1 flicker noise).
+- dynamic_range at ff_hot (80.6 dB, OTA1 flicker noise; three attempts in `doc/notes/dynamic_range_ff_hot.md`).
 - model_agreement: modulator_dc does not run the model yet.
 - The stretch rows, printed only: 78.5 dB SNDR and 80.6 dB DR at the worst corner.
 

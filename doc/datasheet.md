@@ -122,7 +122,7 @@ at the slow corner and 0.235 ns of hold slack at the fast one (`doc/dwa.md`). Th
 
 ## Known limits of this cut
 
-- The dynamic range misses 82 dB at ff_hot (80.6 dB), from OTA1's flicker noise.
+- The dynamic range misses 82 dB at ff_hot (80.6 dB), from OTA1's flicker noise (`doc/notes/dynamic_range_ff_hot.md`).
 - The model is not yet compared with the transistors in `modulator_dc`: its block simulations take
   about 380 CPU s a run, which the twelve whole-modulator runs cannot carry inside CI's time yet
   (the clean-clone CI run took 110 of its 120 minutes).
