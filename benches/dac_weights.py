@@ -96,5 +96,6 @@ def spreads(weight_p_pct, weight_n_pct):
     return {"differential_spread_pct": float(np.max(np.abs(differential))),
             "unit_spread_pct": float(max(np.max(np.abs(weight_p_pct)), np.max(np.abs(weight_n_pct))))}
 
+
 if __name__ == "__main__":
     sys.exit(main())

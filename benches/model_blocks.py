@@ -534,15 +534,13 @@ def pwl(values, offset_ns=CHANGE_NS):
     return "pwl(" + " ".join(points) + ")"
 
 
-def integrator_deck(env, steps, weight_cycles=()):
+def integrator_deck(env, steps, weight_cycles):
     """The integrator steps (code, u), then the unit-weight cycles (selection, u)."""
     vdd, vcm = env["vdd"], env["vcm"]
     selections = [thermometer(code) for code, _ in steps] + [selection for selection, _ in weight_cycles]
     inputs = [u for _, u in steps] + [u for _, u in weight_cycles]
-    if weight_cycles:
-        stop = modulator.START + (len(selections) - 1) * modulator.PERIOD + (WEIGHT_P1_NS + 7) * 1e-9
-    else:
-        stop = modulator.START + len(steps) * modulator.PERIOD + (modulator.SUMMING_SAMPLE_NS + 5) * 1e-9
+    # the run ends after the last cycle's p1 reading
+    stop = modulator.START + (len(selections) - 1) * modulator.PERIOD + (WEIGHT_P1_NS + 7) * 1e-9
     lines = deck_start(env, "* tailorsigma model blocks, int1 and int2 steps and DAC unit weights",
                        INT1_LEVELS)
     lines += ["", "* SUPPLY, REFERENCES AND BIAS"] + supply_lines(env)
@@ -567,9 +565,8 @@ def integrator_deck(env, steps, weight_cycles=()):
               "vcq vcmq_src 0 0.38", "rcq vcmq_src vcmq 1k", "ccq vcmq 0 10p",
               "cyp yp 0 0.3p", "cyn yn 0 0.3p", ""]
     lines += INITIAL_STATE
-    saved = "v(x1p) v(x1n) v(x2p) v(x2n) v(yp) v(yn) v(inp) v(inn)"
-    if weight_cycles:
-        saved += " v(xi.vgp) v(xi.vgn) v(vcmi) v(vrefp) v(vrefn)"
+    saved = ("v(x1p) v(x1n) v(x2p) v(x2n) v(yp) v(yn) v(inp) v(inn) "
+             "v(xi.vgp) v(xi.vgn) v(vcmi) v(vrefp) v(vrefn)")
     lines += [".options klu",
               f".save {saved}", ".control", f"tran 0.1n {stop:.6e} 0 1n",
               f"wrdata integrators.txt {saved}", ".endc", ".end"]
