@@ -37,6 +37,9 @@ STEP = "5n"                         # print step
 LARGEST_STEP = "20n"
 # time-step breakpoints after each pl edge, in ns
 LATCH_BREAKPOINTS_NS = (0.2, 0.4, 0.8, 1.0)
+# and every 0.25 ns after each pl rise while the latches regenerate, which holds the trapezoidal
+# step to 0.1 ns there; a 0.2 ns step 1.2 ns after a pl rise stopped a run at ff_hot
+FIRE_BREAKPOINTS_NS = ((1.25, 1.5, 1.75, 2.0), (2.25, 2.5, 2.75, 3.0))
 # while the supply ramps the latch regenerates for several ns, so the start-up deck adds these
 RAMP_BREAKPOINTS_NS = (2.0, 3.0, 4.0, 6.0)
 
@@ -99,7 +102,7 @@ def clock_lines(vdd):
     return lines
 
 
-def latch_breakpoint_lines(vdd, times_ns=LATCH_BREAKPOINTS_NS, name="break"):
+def latch_breakpoint_lines(vdd, times_ns=LATCH_BREAKPOINTS_NS, name="break", edges=("rise", "fall")):
     """Dummy pulse sources whose corners put time points just after each pl edge.
 
     The kit's PSP has no Newton limiting, so an iteration in a regenerating latch can overshoot
@@ -107,6 +110,8 @@ def latch_breakpoint_lines(vdd, times_ns=LATCH_BREAKPOINTS_NS, name="break"):
     first, second, third, fourth = times_ns
     lines = []
     for edge, start_ns in (("rise", PHASES["pl"][0]), ("fall", PHASES["pl"][1])):
+        if edge not in edges:
+            continue
         delay = START + (start_ns + first) * 1e-9
         lines.append(f"v{name}_{edge} {name}_{edge} 0 pulse(0 {vdd} {delay:.4e} {second - first:.2f}n "
                      f"{fourth - third:.2f}n {third - second:.2f}n {PERIOD:.6e})")
@@ -126,11 +131,14 @@ def deck(mode, env, vin_fs, cycles_total, ramp=None, ramp_breakpoints=False):
              f".include {env['netlist']}"]
     lines += [f".include {path}" for path in level_files(env["netlist"])]
     lines += [model.strip(),
-              "* reltol=1e-3 overrides the configuration's 1e-4 on purpose: the 289-cycle runs take about",
-              "* twice the CPU time at 1e-4, and the DC figures move by less than their 256-cycle",
-              "* resolution. trtol goes back to its usual 7, which the XSPICE bridges would cut to 1 at",
-              "* seven times the time points. KLU is the faster solver for this matrix.",
-              ".options method=gear reltol=1e-3 xtrtol=7 klu",
+              "* Damped trapezoidal steps (xmu=0.3) with chgtol=1e-13 take about half the Newton iterations",
+              "* of gear, because the charge tolerance no longer holds the step on the small switching",
+              "* nodes. Plain trapezoidal steps ring on x1 and the summing node where the step reaches",
+              "* 20 ns, and xmu below 0.5 damps that. reltol=1e-3 overrides the configuration's 1e-4 on",
+              "* purpose, and 2e-3 stopped at ss_cold during the supply ramp. trtol goes back to its usual 7,",
+              "* which the XSPICE bridges would cut to 1 at seven times the time points. KLU is the faster",
+              "* solver for this matrix.",
+              ".options method=trap xmu=0.3 chgtol=1e-13 reltol=1e-3 xtrtol=7 klu",
               "* every switch is open at t = 0, so the floating plates need a shunt for the operating point;",
               "* 0.1 fF on every node keeps ngspice from stopping on the latch nodes at the pl edges",
               ".options rshunt=1e12 cshunt=1e-16",
@@ -150,6 +158,8 @@ def deck(mode, env, vin_fs, cycles_total, ramp=None, ramp_breakpoints=False):
               "* CLOCKS AND CONTROL"]
     lines += clock_lines(vdd)
     lines += latch_breakpoint_lines(vdd)
+    for number, times_ns in enumerate(FIRE_BREAKPOINTS_NS):
+        lines += latch_breakpoint_lines(vdd, times_ns, f"fire{number}", ("rise",))
     if ramp_breakpoints:
         lines += latch_breakpoint_lines(vdd, RAMP_BREAKPOINTS_NS, "ramp_break")
     lines += [f"vrst rst_src 0 pwl(0 0 {START / 2:.3e} 0 {START / 2 + 1e-9:.3e} {vdd})",

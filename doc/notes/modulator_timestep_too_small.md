@@ -41,3 +41,29 @@ The same tt deck with the breakpoints but without KLU and with a 5 ns largest st
 64.3 us, and the deck as it was before both changes stopped at 0.49 us. The breakpoints alone are
 therefore not a complete remedy, and the time grid still matters. The full sign-off run is the
 record of every corner and point (README).
+
+## Trapezoidal integration and a looser charge tolerance
+
+To cut the CPU time of a whole-modulator run, `modulator_dc` was run with method=trap and
+chgtol=1e-13, then with each of the two alone, at vin_fs = 0.3 (tt, ss_cold, ff_hot) and at
+ff_hot with vin_fs = 0.5. Every other option and the pl breakpoints were kept.
+
+| options | tt, 0.3 | ss_cold, 0.3 | ff_hot, 0.3 | ff_hot, 0.5 |
+|---|---|---|---|---|
+| gear (README run) | 2075 s | 2002 s | 2122 s | 2156 s |
+| trap, chgtol=1e-13 | stopped in cycle 149 | stopped in cycle 27 | stopped in cycle 273 | stopped in cycle 71 |
+| trap | 1965 s | 2242 s | 1888 s | stopped in cycle 139 |
+| gear, chgtol=1e-13 | not run | stopped in cycle 46 | not run | not run |
+
+Each stop was "timestep too small" 1.2 to 1.8 ns after a pl rise, which is 0.2 to 0.8 ns past the
+last forced time point, while the latches regenerate. The last steps taken there were 0.13 to
+0.24 ns. With trap and chgtol=1e-13 a run has about 165 time points a cycle instead of about 290,
+and at the rate it ran a whole run would have taken about 1500 s. Trap alone took about as long as
+gear where it finished. The decks kept gear and the default chgtol until the damped trapezoidal
+setting of `modulator_cpu_time.md`, which also forces time points through the latch regeneration.
+
+Trap also rings. With chgtol=1e-13 the steps in the quiet part of p1 and p2 reach 20 ns, and x1 and
+y then alternate from one time point to the next for 100 ns and more. At ff_hot the x1 point next
+to the 125 ns sample lies off the line through its neighbours by 110 uV (median over cycles 32 to
+272) and by up to 460 uV. A 48-cycle gear deck at the same corner gives 5 uV and 11 uV, and trap
+with the default chgtol 28 uV and 85 uV.
