@@ -18,33 +18,51 @@ OSR = 64
 BAND = (20.0, 24e3)
 UNITS = 8
 CODES = range(UNITS + 1)
+HOLD_CODES = range(1, UNITS)       # codes whose DAC level the input is held on
 FIT_CODE = 4                        # four units to each reference, so no net DAC charge
-QUANTIZER_PASSES = 6
-QUANTIZER_BRACKET_MV = 64.0
 LEVEL_STEP_MV = 150.0               # one quantizer level in y units
 
 # the keys of the parameter file, in its order
 KEYS = (["vref", "b1", "c", "a0", "a1", "a2"]
         + [f"int1_g{i}" for i in range(4)] + [f"int2_g{i}" for i in range(4)]
-        + [f"step_error_{k}" for k in CODES] + [f"trip_{j}" for j in range(1, UNITS + 1)]
+        + [f"step_error_{k}" for k in CODES] + [f"input_error_{k}" for k in HOLD_CODES]
+        + [f"trip_{j}" for j in range(1, UNITS + 1)]
         + [f"unit_p_{i}" for i in range(1, UNITS + 1)] + [f"unit_n_{i}" for i in range(1, UNITS + 1)]
         + ["noise_rms_v"])
 
-# INTEGRATOR SEQUENCE
-# After a warm-up cycle at code 4 and u = 0, u is held at -0.24 V and then at +0.24 V while the codes
-# walk x1 over about +-0.12 V. The code-4 cycles fit G1 and b1, and every other code comes at least
-# once. x1 drives x2 from -0.12 to +0.2 V. Selections and u change early in p1, and x1, x2 and the
-# summing node are read late in it, where the summer and int2 sample them.
-WARM_UP = (FIT_CODE, 0.0)
+# INTEGRATOR SEQUENCES
+# Two runs from the same initial state. In the walk, after warm-up cycles at code 4 and u = 0, u
+# is held at -0.24 V and then at +0.24 V while the codes walk x1 over about +-0.12 V. The code-4
+# cycles fit G1 and b1, and x1 drives x2 from -0.12 to +0.2 V, on which int2 and the summer are
+# fitted. In the held run u sits on the DAC level of code k with the DAC at code k, for k = 7 down
+# to 1, so that the sampled input and the DAC charge cancel and x1 holds. What x1 still gains there
+# is int1's error at that input, read with the bench's 500 ohm sources, and every code comes at two
+# or more inputs over the two runs. An OTA1 offset of a mismatch draw lets x1 creep by about a
+# millivolt a cycle, and x2 integrates the creep, so in one run of both sequences x2 reached its
+# rail and disturbed int1 through the shared VCMI. The circuit leaves its initial state over a few
+# cycles, so each run warms up, the held run on its first level. Selections change early in
+# p1, and x1, x2 and the summing node are read late in it, where the summer and int2 sample them.
+WARM_UP = (4, 0.0)
 SEGMENTS = [(-0.24, [4, 0, 3, 1, 4, 2, 4, 2]),
             (0.24, [5, 4, 7, 4, 8, 4, 7, 4, 6])]
+HOLD_CYCLES = 2                     # one steady update a level
+# The first p1 lifts vcmi by about 0.1 V at tt, and it settles over about 1 us. With three warm-up
+# cycles in place of five the step and input errors moved by up to 10 uV at tt.
+WARM_UP_CYCLES = 5
+FIT_ROUNDS = 50
+FIT_TOLERANCE_V = 1e-9
 CHANGE_NS = 50.0
+# u changes in the p2 before, while the input switches are open. Changed in p1, it moves x1 through
+# the couplings of the input and the bottom plates, which at ss_cold had not settled by the reading
+# 75 ns later and put 17 uV into the first update of every level.
+INPUT_CHANGE_NS = -100.0
 EDGE_NS = 1.0
+LARGEST_STEP_NS = 5.0
 
 # UNIT WEIGHTS
-# The integrator cycles go on into the unit-weight cycles of weight_sequence: code 6 at +0.24 V
-# takes x1 from about +45 mV to near zero, and units 7 and 8 settle the balancing input before
-# units 1 to 8 are measured (index 0 is unit 1).
+# The walk goes on into the unit-weight cycles of weight_sequence: code 6 at +0.24 V takes x1 from
+# about +45 mV to near zero, and units 7 and 8 settle the balancing input before units 1 to 8 are
+# measured (index 0 is unit 1).
 BRIDGE_CODE = 6
 WEIGHT_SETTLE_UNITS = (6, 7)
 # readings late in p1, where int2 and the summer sample x1, and late in p2
@@ -75,6 +93,38 @@ LEAKAGE = {"igs", "igd", "ibs", "ibd", "end 1 parasitic shot noise", "end 2 para
 THERMAL = {"idid", "ididedge", "igig", "rgate", "rbulk", "rdrain", "rsource", "rjund", "rjuns", "rwell",
            "body thermal noise", "end 1 resistance thermal noise", "end 2 resistance thermal noise",
            "thermal"}
+
+
+# QUANTIZER SEARCH
+# The trip points are searched on the circuit of benches/quantizer.sp, one transient a pass. The
+# first pass tests comparators 1 to 8 at the ideal thresholds in cycles 0 to 7, as that bench does,
+# the second one near the preamp zeros that the first one shows, and the later ones only the
+# comparators that still need a test, near their interpolated trip points.
+QUANTIZER_PASSES = 8                # at most
+QUANTIZER_WINDOW_MV = 64.0          # searched either side of each ideal threshold
+QUANTIZER_PERIOD_S = 325.52e-9
+QUANTIZER_FIRST_S = QUANTIZER_PERIOD_S - 157.8e-9   # first p1 rise
+LEVEL_RAMP_NS = (-150.0, -145.0)    # each level ramps in the p2 before its cycle
+PREAMP_READ_NS = 128.0
+LATCH_EDGE_NS = 130.0               # pl source rise
+DECISION_READ_NS = 149.0            # before p1 falls, so that a pass can end there
+SUMMER_READ_NS = 125.0
+COMMON_MODE_CYCLE = 3
+COMMON_MODE_NS = (20.0, 125.0)
+# The latch readout is o1 - o2 early in the regeneration, where it follows the input's distance
+# from the trip point within about 3% over +-32 mV. Read earlier, it also holds a part that does
+# not follow the input and moves its zero by up to 2 mV, so a bracket is read at the latest
+# instant at which both of its readouts are still below LATCH_LINEAR_V. That instant comes later
+# at ss_cold.
+LATCH_READ_NS = tuple(round(0.5 + 0.1 * step, 1) for step in range(46))   # after the pl source rise
+LATCH_LINEAR_V = 0.2
+LATCH_SLOPE_V = 2e-3                # smallest readout difference that is interpolated
+# A trip point is interpolated between a test decided below it and one decided above it, at most
+# QUANTIZER_SPAN_MV apart. A next test goes QUANTIZER_PUSH_MV beyond the preamp zero, or
+# QUANTIZER_FINE_MV beyond a trip point that the latch readouts extrapolate or interpolate.
+QUANTIZER_SPAN_MV = 8.0
+QUANTIZER_PUSH_MV = 3.0
+QUANTIZER_FINE_MV = 1.5
 
 
 class ParameterError(RuntimeError):
@@ -152,9 +202,45 @@ def summer_weights(u, x1, x2, summing):
     return gain_u / gain_u, gain_1 / gain_u, gain_2 / gain_u, gain_u
 
 
-def sequence():
-    """(code, u) of every cycle, the warm-up first."""
-    return [WARM_UP] + [(code, u) for u, codes in SEGMENTS for code in codes]
+def code_level(code, vref):
+    """Differential DAC level of code k with equal units, vref (k / 4 - 1)."""
+    return vref * (code / 4 - 1)
+
+
+def walk_sequence():
+    """(code, u) of every cycle of the walk, the warm-up first."""
+    return [WARM_UP] * WARM_UP_CYCLES + [(code, u) for u, codes in SEGMENTS for code in codes]
+
+
+def hold_sequence(vref):
+    """(code, u) of every cycle of the held run, the warm-up cycles first."""
+    codes = list(reversed(HOLD_CODES))
+    first = [(codes[0], code_level(codes[0], vref))] * WARM_UP_CYCLES
+    return first + [(code, code_level(code, vref)) for code in codes for _ in range(HOLD_CYCLES)]
+
+
+def input_basis(u, vref):
+    """Weights of input_error_1..7 at each input: linear between the DAC levels of codes 1..7 and
+    held at the end values beyond them, as the model interpolates."""
+    position = np.clip(4 * np.asarray(u, dtype=float) / vref + 4, HOLD_CODES[0], HOLD_CODES[-1])
+    return np.column_stack([np.clip(1 - np.abs(position - code), 0, None) for code in HOLD_CODES])
+
+
+def departure_shapes(vref):
+    """Columns that span the input errors on the levels of HOLD_CODES with no line in them, zero at
+    u = 0 and with no least-squares slope, because b1 carries the input path's gain and G1 its
+    offset, and a line would trade with them and with the step errors."""
+    levels = code_level(np.array(HOLD_CODES), vref)
+    constraints = np.vstack([levels == 0, levels - levels.mean()]).astype(float)
+    _, _, rows = np.linalg.svd(constraints)
+    return rows[len(constraints):].T
+
+
+def departure(errors, vref):
+    """Largest distance of input_error_1..7 from their least-squares line in u."""
+    levels = code_level(np.array(HOLD_CODES), vref)
+    errors = np.asarray(errors, dtype=float)
+    return float(np.max(np.abs(errors - np.polyval(np.polyfit(levels, errors, 1), levels))))
 
 
 def one_hot(unit):
@@ -162,60 +248,92 @@ def one_hot(unit):
 
 
 def weight_sequence(vref):
-    """(selection, u) of the unit-weight cycles that follow the integrator cycles.
+    """(selection, u) of the unit-weight cycles that follow the walk.
 
     A bridge cycle keeps the last u, so that the last integrator update is read at one u, and
     brings x1 near zero. Then u is the DAC level of one unit, so that each cycle's input charge
     cancels that of the one selected unit and x1 holds. Two cycles settle the new input, units 1
     to 8 follow one a cycle, and a last cycle gives the p1 reading after unit 8's p2, as in the
     dac_weights deck."""
-    u = vref / 4 * (1 - UNITS / 2)
     bridge = (thermometer(BRIDGE_CODE), SEGMENTS[-1][0])
     units = list(WEIGHT_SETTLE_UNITS) + list(range(UNITS)) + [0]
-    return [bridge] + [(one_hot(unit), u) for unit in units]
+    return [bridge] + [(one_hot(unit), code_level(1, vref)) for unit in units]
 
 
-def integrator_parameters(readings, steps, weights, vref):
-    """b1, G1 and the step errors of int1, c and G2 of int2.
+def updates(readings, steps, warm_up, weights, vref):
+    """Every update n >= warm_up of one run: x1, x2, u and the drive at n, x1 and x2 at n + 1, the
+    code, and whether the two readings share one u.
 
     readings holds x1, x2 and u read in cycles 0..N, steps the (code, u) that cycles 0..N-1 were
-    set to. A DAC bottom plate couples a few fF to the other side's virtual ground on the extracted
-    int1, so a change of u moves x1 in p1 by about 0.7 mV/V. The loop's input hardly changes from
-    one cycle to the next, so int1 is fitted only on updates whose two readings share one u. Cycle 0
-    is the warm-up.
-    """
+    set to, and the last reading is taken at the last step's u."""
     try:
         x1, x2, u = (np.asarray(readings[name], dtype=float) for name in ("x1", "x2", "u"))
     except KeyError as missing:
         raise ParameterError(f"integrator readings have no {missing}") from None
-    codes = np.array([code for code, _ in steps])
-    inputs = np.array([value for _, value in steps] + [steps[-1][1]])
     count = len(steps)
     if any(len(values) != count + 1 for values in (x1, x2, u)):
         raise ParameterError("integrator readings do not match the sequence")
-    weights = np.asarray(weights, dtype=float)
+    codes = np.array([code for code, _ in steps])
+    inputs = np.array([value for _, value in steps] + [steps[-1][1]])
     levels = dac_level([thermometer(code) for code in codes], weights, vref)
-    drive = weights.mean() * u[:-1] - levels
+    drive = np.mean(weights) * u[:-1] - levels
+    n = np.arange(warm_up, count)
+    return {"x1": x1[n], "x2": x2[n], "u": u[n], "drive": drive[n], "x1_next": x1[n + 1],
+            "x2_next": x2[n + 1], "code": codes[n], "steady": inputs[n + 1] == inputs[n]}
 
-    measured = np.arange(1, count)
-    steady = measured[inputs[measured + 1] == inputs[measured]]
-    fitted = steady[codes[steady] == FIT_CODE]
-    b1, int1_g = fit_integrator(x1[fitted], drive[fitted], x1[fitted + 1])
 
-    # the step error is what G1 leaves, so the code-4 cycles define it as zero on average
-    leftover = x1[1:] - polynomial(int1_g, x1[:-1] + b1 * drive)
-    step_error = {}
-    for code in CODES:
-        cycles_with_code = steady[codes[steady] == code]
-        if len(cycles_with_code) == 0:
-            raise ParameterError(f"no steady cycle with code {code}")
-        step_error[code] = float(np.mean(leftover[cycles_with_code]))
+def integrator_parameters(walk, held, weights, vref):
+    """b1, G1, the step errors and the input errors of int1, c and G2 of int2.
 
-    # int2 samples x1 in the same p1 as it is read, so every update counts
-    c, int2_g = fit_integrator(x2[measured], x1[measured], x2[measured + 1])
-    int2_leftover = x2[measured + 1] - polynomial(int2_g, x2[measured] + c * x1[measured])
+    walk and held are the (readings, steps) of the two runs. A DAC bottom plate couples a few fF to
+    the other side's virtual ground on the extracted int1, so a change of u moves x1 in p1 by about
+    0.7 mV/V. The loop's input hardly changes from one cycle to the next, so int1 is fitted only on
+    updates whose two readings share one u. int2 is fitted on the walk alone.
+
+    What G1 leaves is fitted by least squares as a step error per code plus an input error
+    interpolated between the DAC levels of codes 1..7, which departs from a line (departure_shapes).
+    Each code comes at two or more inputs, which keeps the two apart.
+    """
+    weights = np.asarray(weights, dtype=float)
+    walked = updates(*walk, WARM_UP_CYCLES, weights, vref)
+    runs = [walked, updates(*held, WARM_UP_CYCLES, weights, vref)]
+    every = {name: np.concatenate([run[name] for run in runs]) for name in walked}
+    steady = {name: values[every["steady"]] for name, values in every.items()}
+    fitted = steady["code"] == FIT_CODE
+    missing = [code for code in CODES if not np.any(steady["code"] == code)]
+    if missing:
+        raise ParameterError(f"no steady cycle with code {missing}")
+    per_code = (steady["code"][:, None] == np.array(list(CODES))[None, :]).astype(float)
+    shapes = departure_shapes(vref)
+    basis = input_basis(steady["u"], vref)
+    design = np.column_stack([per_code, basis @ shapes])
+    if np.linalg.matrix_rank(design) < design.shape[1]:
+        raise ParameterError("step and input errors cannot be told apart by the sequence")
+
+    # STEP AND INPUT ERRORS
+    # The code-4 cycles that fit b1 and G1 come at three inputs, so their input error is taken
+    # out first, and the two fits alternate until the input error settles.
+    input_error = np.zeros(len(HOLD_CODES))
+    for _ in range(FIT_ROUNDS):
+        correction = basis[fitted] @ input_error
+        b1, int1_g = fit_integrator(steady["x1"][fitted], steady["drive"][fitted],
+                                    steady["x1_next"][fitted] - correction)
+        leftover = steady["x1_next"] - polynomial(int1_g, steady["x1"] + b1 * steady["drive"])
+        solution, *_ = np.linalg.lstsq(design, leftover, rcond=None)
+        previous, input_error = input_error, shapes @ solution[len(CODES):]
+        if np.max(np.abs(input_error - previous)) < FIT_TOLERANCE_V:
+            break
+    else:
+        raise ParameterError("step and input errors did not settle")
+    step_error = {code: float(solution[index]) for index, code in enumerate(CODES)}
+    residual = leftover - design @ solution
+
+    # int2 samples x1 in the same p1 as it is read, so every update of the walk counts
+    c, int2_g = fit_integrator(walked["x2"], walked["x1"], walked["x2_next"])
+    int2_leftover = walked["x2_next"] - polynomial(int2_g, walked["x2"] + c * walked["x1"])
     return {"b1": b1, "int1_g": int1_g, "step_error": step_error, "c": c, "int2_g": int2_g,
-            "int1_fit_rms": float(np.sqrt(np.mean(leftover[fitted] ** 2))),
+            "input_error": {code: float(value) for code, value in zip(HOLD_CODES, input_error)},
+            "int1_fit_rms": float(np.sqrt(np.mean(residual ** 2))),
             "int2_fit_rms": float(np.sqrt(np.mean(int2_leftover ** 2)))}
 
 
@@ -421,22 +539,6 @@ def read_named(log, names):
     return found
 
 
-def trip_points(log):
-    """Trip points of comparators 1..8 in volts of u and the summer gain g, from the quantizer log."""
-    try:
-        text = Path(log).read_text()
-    except OSError as error:
-        raise ParameterError(f"cannot read {log}: {error}") from None
-    if "no figures" in text:
-        raise ParameterError(f"{log}: the bisection printed no figures")
-    names = [f"trip{j}_mv" for j in range(1, UNITS + 1)] + ["g"]
-    found = read_named(log, names)
-    trips = [found[f"trip{j}_mv"] / 1000 for j in range(1, UNITS + 1)]
-    if np.any(np.diff(trips) <= 0):
-        raise ParameterError(f"{log}: trip points out of order")
-    return trips, found["g"]
-
-
 def trip_error_max_mv(trips):
     """Largest distance in mV of y units of trip points 1..8 (in volts) from the ideal thresholds.
 
@@ -444,8 +546,252 @@ def trip_error_max_mv(trips):
     trips = np.asarray(trips, dtype=float)
     if trips.shape != (UNITS,) or not np.all(np.isfinite(trips)):
         raise ParameterError(f"trip points: {UNITS} finite values needed, got {trips}")
-    ideal = LEVEL_STEP_MV / 2 * (2 * np.arange(1, UNITS + 1) - UNITS - 1)
-    return float(np.max(np.abs(1000 * trips - ideal)))
+    return float(np.max(np.abs(1000 * trips - ideal_thresholds_mv())))
+
+
+# QUANTIZER SEARCH
+
+def ideal_thresholds_mv():
+    return LEVEL_STEP_MV / 2 * (2 * np.arange(1, UNITS + 1) - UNITS - 1)
+
+
+def level_pwl(levels_mv, vcm, sign):
+    """PWL text of one input side holding vcm + sign u / 2 for the level u (mV) of each cycle."""
+    values = [vcm + sign * level / 2000 for level in levels_mv]
+    points = [f"0 {values[0]:.9g}"]
+    for cycle in range(1, len(values)):
+        start = QUANTIZER_FIRST_S + cycle * QUANTIZER_PERIOD_S
+        points += [f"{start + LEVEL_RAMP_NS[0] * 1e-9:.9g} {values[cycle - 1]:.9g}",
+                   f"{start + LEVEL_RAMP_NS[1] * 1e-9:.9g} {values[cycle]:.9g}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def quantizer_nodes():
+    nodes = ["v(yp)", "v(yn)", "v(inp)", "v(inn)"]
+    for comparator in range(1, UNITS + 1):
+        nodes += [f"v(d{comparator})"] + [f"v(xq.xc{comparator}.{name})" for name in ("pa", "na", "o1", "o2")]
+    return nodes
+
+
+def quantizer_pass_deck(env, levels_mv, record):
+    """The circuit of benches/quantizer.sp with level m in cycle m, recorded to the last decision."""
+    vcm = env["vcm"]
+    edits = {"* The control section rewrites both sources before each transient with one level a cycle.": None,
+             "vinp inp_src 0 pwl(0 {vcm})": f"vinp inp_src 0 {level_pwl(levels_mv, vcm, 1)}",
+             "vinn inn_src 0 pwl(0 {vcm})": f"vinn inn_src 0 {level_pwl(levels_mv, vcm, -1)}"}
+    lines = reused_deck(env, "quantizer.sp", "* tailorsigma model blocks, quantizer trip point search",
+                        ("quantizer.sp",), edits)
+    circuit = lines[:lines.index(".control")]
+    stop = QUANTIZER_FIRST_S + (len(levels_mv) - 1) * QUANTIZER_PERIOD_S + (DECISION_READ_NS + 1) * 1e-9
+    nodes = " ".join(quantizer_nodes())
+    return circuit + [".control", f"save {nodes}", f"tran 1n {stop:.9g} 0 5n",
+                      f"wrdata {record} {nodes}", ".endc", "", ".end"], stop
+
+
+def quantizer_readings(path, comparators, stop, vdd):
+    """Decisions, latch readouts, preamp outputs and summer readings of a pass whose cycle m tests
+    comparator comparators[m] (1 to 8).
+
+    decision[m] is 1 where that comparator decided that its input lies above its trip point,
+    readout[m] its o1 - o2 at LATCH_READ_NS, and preamp[m] the pa - na of every comparator."""
+    count = len(comparators)
+    try:
+        data = cycles.read_wrdata(path)
+        time = data["time"]
+        if time[-1] < stop - 1e-9:
+            raise cycles.RecordError(f"the transient stopped at {time[-1]:.6g} s, before {stop:.6g} s")
+        starts = QUANTIZER_FIRST_S + QUANTIZER_PERIOD_S * np.arange(count)
+
+        def at(node, instants):
+            return cycles.sample(time, data[f"v({node})"], instants)
+
+        decision = np.array([at(f"d{k}", start + DECISION_READ_NS * 1e-9) > vdd / 2
+                             for k, start in zip(comparators, starts)], dtype=int)
+        latch = 1e-9 * np.array(LATCH_READ_NS)
+        readout = np.array([at(f"xq.xc{k}.o1", start + LATCH_EDGE_NS * 1e-9 + latch)
+                            - at(f"xq.xc{k}.o2", start + LATCH_EDGE_NS * 1e-9 + latch)
+                            for k, start in zip(comparators, starts)])
+        preamp_at = starts + PREAMP_READ_NS * 1e-9
+        preamp = np.column_stack([at(f"xq.xc{k}.pa", preamp_at) - at(f"xq.xc{k}.na", preamp_at)
+                                  for k in range(1, UNITS + 1)])
+        summer_at = starts + SUMMER_READ_NS * 1e-9
+        summer = {"y": at("yp", summer_at) - at("yn", summer_at),
+                  "u": at("inp", summer_at) - at("inn", summer_at)}
+        if count > COMMON_MODE_CYCLE:
+            begin, end = starts[COMMON_MODE_CYCLE] + 1e-9 * np.array(COMMON_MODE_NS)
+            inside = time[(time > begin) & (time < end)]
+            instants = np.concatenate([[begin], inside, [end]])
+            common = (at("yp", instants) + at("yn", instants)) / 2
+            summer["common_mode"] = float(np.sum(np.diff(instants) * (common[1:] + common[:-1]) / 2)
+                                          / (end - begin))
+    except (cycles.RecordError, KeyError) as error:
+        raise ParameterError(f"{path}: {error}") from None
+    return {"decision": decision, "readout": readout, "preamp": preamp, **summer}
+
+
+def preamp_zeros(levels_mv, preamp, window=QUANTIZER_WINDOW_MV):
+    """Input (mV) at which each comparator's pa - na crosses zero, from the cycles of one pass.
+
+    levels_mv holds the rising level of each cycle and preamp the pa - na of every comparator in
+    each cycle. A cubic through the four levels around the crossing gives it, and beyond the
+    first or last level it may reach out by the window. A comparator whose preamp output does not
+    rise through zero there gets nan."""
+    levels = np.asarray(levels_mv, dtype=float)
+    preamp = np.asarray(preamp, dtype=float)
+    if preamp.ndim != 2 or preamp.shape[0] != len(levels) or len(levels) < 4:
+        raise ParameterError("preamp readings do not match the levels")
+    if not np.all(np.isfinite(preamp)) or np.any(np.diff(levels) <= 0):
+        raise ParameterError("preamp readings garbled or levels not rising")
+    zeros = []
+    for column in preamp.T:
+        if np.any(np.diff(column) <= 0):
+            zeros.append(math.nan)
+            continue
+        crossing = int(np.searchsorted(column, 0))
+        low = levels[crossing - 1] if crossing > 0 else levels[0] - window
+        high = levels[crossing] if crossing < len(levels) else levels[-1] + window
+        first = min(max(crossing - 2, 0), len(levels) - 4)
+        picked = slice(first, first + 4)
+        roots = np.roots(np.polyfit(levels[picked], column[picked], 3))
+        roots = roots[np.isreal(roots)].real
+        inside = roots[(roots >= low) & (roots <= high)]
+        zeros.append(float(inside[0]) if len(inside) else math.nan)
+    return np.array(zeros)
+
+
+def latch_zero(first, second, bracketing):
+    """Input (mV) at which the latch readouts of two tests, each (level, readout), reach zero.
+
+    The readout falls as the input rises. For a bracketing pair the zero must lie between the two
+    tests; otherwise it is extrapolated. None where no instant has both readouts in the linear
+    range and far enough apart."""
+    (level_a, readout_a), (level_b, readout_b) = first, second
+    readout_a, readout_b = (np.asarray(values, dtype=float) for values in (readout_a, readout_b))
+    if readout_a.shape != readout_b.shape or not np.all(np.isfinite(readout_a + readout_b)):
+        raise ParameterError("latch readouts garbled")
+    if level_a == level_b:
+        return None
+    if level_a > level_b:
+        (level_a, readout_a), (level_b, readout_b) = (level_b, readout_b), (level_a, readout_a)
+    usable = ((np.abs(readout_a) <= LATCH_LINEAR_V) & (np.abs(readout_b) <= LATCH_LINEAR_V)
+              & (readout_a - readout_b >= LATCH_SLOPE_V))
+    if bracketing:
+        usable &= (readout_a > 0) & (readout_b < 0)
+    if not np.any(usable):
+        return None
+    index = np.flatnonzero(usable)[-1]
+    return float(level_a + (level_b - level_a) * readout_a[index] / (readout_a[index] - readout_b[index]))
+
+
+def trip_search(tests, ideal, preamp_zero, window=QUANTIZER_WINDOW_MV):
+    """The interpolated trip point (mV) of one comparator, or the level of its next test.
+
+    tests holds (level, decision, readout) of every test so far. Returns ('trip', value) once a
+    test decided below and one decided above lie at most QUANTIZER_SPAN_MV apart with usable
+    readouts, else ('test', level). A trip point outside the window voids the search."""
+    below = [test for test in tests if not test[1]]
+    above = [test for test in tests if test[1]]
+    low = max(below, key=lambda test: test[0]) if below else None
+    high = min(above, key=lambda test: test[0]) if above else None
+    # The decision of the cycle before moves a trip point by a few tenths of a mV, so two tests
+    # that close may disagree, and the trip point lies between them.
+    if low and high and low[0] >= high[0]:
+        if low[0] - high[0] > QUANTIZER_FINE_MV:
+            raise ParameterError(f"decisions at {low[0]:.3f} and {high[0]:.3f} mV contradict each other")
+        return "trip", (low[0] + high[0]) / 2
+
+    # BRACKETED
+    if low and high:
+        zero = latch_zero(low[::2], high[::2], bracketing=True)
+        if zero is None:
+            return "test", (low[0] + high[0]) / 2
+        if high[0] - low[0] <= QUANTIZER_SPAN_MV:
+            return "trip", zero
+        if zero - low[0] > high[0] - zero:
+            return "test", max(zero - QUANTIZER_FINE_MV, (low[0] + zero) / 2)
+        return "test", min(zero + QUANTIZER_FINE_MV, (zero + high[0]) / 2)
+
+    # ONE SIDE
+    # direction +1: every test so far lies below the trip point
+    direction = 1 if low else -1
+    side = sorted(below if low else above, key=lambda test: direction * test[0])
+    nearest = side[-1][0]
+    end = ideal + direction * window
+    if direction * (nearest - end) >= 0:
+        raise ParameterError(f"trip point beyond {end:g} mV, outside the window of {ideal:g} mV")
+    guess = latch_zero(side[-2][::2], side[-1][::2], bracketing=False) if len(side) > 1 else None
+    push = QUANTIZER_FINE_MV
+    if guess is None and len(side) == 1 and math.isfinite(preamp_zero):
+        guess, push = preamp_zero, QUANTIZER_PUSH_MV
+    if guess is None:
+        guess, push = nearest + direction * max(QUANTIZER_PUSH_MV, abs(end - nearest) / 2), QUANTIZER_PUSH_MV
+    level = max(direction * guess, direction * nearest) + push
+    return "test", direction * min(level, direction * end)
+
+
+def pass_plan(levels, testing):
+    """(comparator index, level, tested) of each cycle of a pass that tests the comparators in
+    testing, each at its entry of levels.
+
+    Comparator 1 opens a pass, and every other tested comparator follows a cycle of the comparator
+    below it at its own entry of levels. Its trip point depends on the decisions of the cycle
+    before, by about 0.2 mV, and on nothing earlier."""
+    plan = []
+    for index in sorted(testing):
+        if index > 0 and (not plan or plan[-1][0] != index - 1):
+            plan.append((index - 1, levels[index - 1], False))
+        plan.append((index, levels[index], True))
+    return plan
+
+
+def search_trip_points(env, folder):
+    """Trip points (mV of u) of comparators 1..8, the summer gain g and the preamp common mode (mV),
+    and the CPU time of all passes."""
+    ideal = ideal_thresholds_mv()
+    tests = [[] for _ in range(UNITS)]
+    trips = [None] * UNITS
+    plan = pass_plan(list(ideal), range(UNITS))
+    cpu = 0.0
+    lines = []
+    for number in range(1, QUANTIZER_PASSES + 1):
+        name = f"quantizer_{number}"
+        deck, stop = quantizer_pass_deck(env, [level for _, level, _ in plan], f"{name}.txt")
+        cpu += modulator.run_ngspice(env, deck, name)
+        readings = quantizer_readings(Path(folder) / f"{name}.txt", [index + 1 for index, _, _ in plan],
+                                      stop, env["vdd"])
+        if number == 1:
+            zeros = preamp_zeros(ideal, readings["preamp"])
+            summer = readings
+        for cycle, (index, level, tested) in enumerate(plan):
+            decision = readings["decision"][cycle]
+            if tested:
+                tests[index].append((level, decision, readings["readout"][cycle]))
+            lines.append(f"pass {number} cycle {cycle} comparator {index + 1} level_mv {level:.4f} "
+                         f"decision {decision}" + ("" if tested else " history"))
+        (Path(folder) / "quantizer_search.txt").write_text("\n".join(lines) + "\n")
+
+        # NEXT PASS
+        # a comparator that is done stays at its trip point where it opens the cycle of the next one
+        levels = list(trips)
+        for index in range(UNITS):
+            if trips[index] is None:
+                kind, value = trip_search(tests[index], ideal[index], zeros[index])
+                levels[index] = value
+                if kind == "trip":
+                    trips[index] = value
+        testing = [index for index in range(UNITS) if trips[index] is None]
+        if not testing:
+            break
+        plan = pass_plan(levels, testing)
+    else:
+        raise ParameterError(f"comparators {[index + 1 for index in testing]} not bracketed within "
+                             f"{QUANTIZER_PASSES} passes")
+    lines += [f"trip{index + 1}_mv = {value:.4f}" for index, value in enumerate(trips)]
+    (Path(folder) / "quantizer_search.txt").write_text("\n".join(lines) + "\n")
+
+    span = summer["u"][UNITS - 1] - summer["u"][0]
+    g = (summer["y"][UNITS - 1] - summer["y"][0]) / span
+    return np.array(trips), float(g), 1000 * summer["common_mode"], cpu
 
 
 def unit_weights(log):
@@ -526,15 +872,19 @@ INT1_LEVELS = ("int1_network.sp", "int1.sp", "int2.sp")
 
 
 def pwl(values, offset_ns=CHANGE_NS):
-    """PWL text holding values[m] from offset_ns into cycle m's p1 until the next change."""
+    """PWL text holding values[m] from offset_ns after cycle m's p1 rise (before it if negative) until
+    the next change. A cycle that keeps the value adds no corner, since every corner is a breakpoint
+    that costs the run time points."""
     points = [f"0 {values[0]:.6g}"]
     for cycle in range(1, len(values)):
+        if values[cycle] == values[cycle - 1]:
+            continue
         when = modulator.START + cycle * modulator.PERIOD + offset_ns * 1e-9
         points += [f"{when:.6e} {values[cycle - 1]:.6g}", f"{when + EDGE_NS * 1e-9:.6e} {values[cycle]:.6g}"]
     return "pwl(" + " ".join(points) + ")"
 
 
-def integrator_deck(env, steps, weight_cycles):
+def integrator_deck(env, steps, weight_cycles, record="integrators.txt"):
     """The integrator steps (code, u), then the unit-weight cycles (selection, u)."""
     vdd, vcm = env["vdd"], env["vcm"]
     selections = [thermometer(code) for code, _ in steps] + [selection for selection, _ in weight_cycles]
@@ -545,8 +895,10 @@ def integrator_deck(env, steps, weight_cycles):
                        INT1_LEVELS)
     lines += ["", "* SUPPLY, REFERENCES AND BIAS"] + supply_lines(env)
     lines += ["", "* INPUT",
-              f"vinp inp_src 0 {pwl([vcm + u / 2 for u in inputs])}", "rinp inp_src inp 500",
-              f"vinn inn_src 0 {pwl([vcm - u / 2 for u in inputs])}", "rinn inn_src inn 500",
+              f"vinp inp_src 0 {pwl([vcm + u / 2 for u in inputs], INPUT_CHANGE_NS)}",
+              "rinp inp_src inp 500",
+              f"vinn inn_src 0 {pwl([vcm - u / 2 for u in inputs], INPUT_CHANGE_NS)}",
+              "rinn inn_src inn 500",
               "", "* SELECTION"]
     for unit in range(UNITS):
         levels = [vdd * selection[unit] for selection in selections]
@@ -554,7 +906,9 @@ def integrator_deck(env, steps, weight_cycles):
                   f"rs{unit} s{unit} sel{unit} 100"]
 
     # the unit weights come from this run too, so the model's weights and fits share one draw
-    lines += ["", "* CLOCKS"] + modulator.clock_lines(vdd)
+    # no latch here, so the breakpoints of pl are left out
+    clocks = [line for line in modulator.clock_lines(vdd) if not line.startswith(("vpl ", "rpl "))]
+    lines += ["", "* CLOCKS"] + clocks
     lines += [f"xb{name} {name} {name}_buf {name}b_buf vdd 0 clkbuf" for name in ("p1", "p1d", "p2", "p2d")]
     phases = " ".join(f"{name}_buf {name}b_buf" for name in ("p1", "p1d", "p2", "p2d"))
     ports = INT1_PORTS.replace("p1 p1b p1d p1db p2 p2b p2d p2db", phases)
@@ -567,9 +921,14 @@ def integrator_deck(env, steps, weight_cycles):
     lines += INITIAL_STATE
     saved = ("v(x1p) v(x1n) v(x2p) v(x2n) v(yp) v(yn) v(inp) v(inn) "
              "v(xi.vgp) v(xi.vgn) v(vcmi) v(vrefp) v(vrefn)")
-    lines += [".options klu",
-              f".save {saved}", ".control", f"tran 0.1n {stop:.6e} 0 1n",
-              f"wrdata integrators.txt {saved}", ".endc", ".end"]
+    # Trapezoidal steps with a looser charge tolerance take a third less CPU time; at ff_hot the
+    # held-input drifts of x1 agree with gear at reltol=1e-4 within 1.3 uV a cycle. The edges set
+    # the step, so a largest step of LARGEST_STEP_NS only thins the quiet parts of each phase, and
+    # the fitted errors agree with a 0.5 ns step within 3 uV at tt, ss_cold and ff_hot. A looser
+    # chgtol or reltol moves them by 17 uV or more (doc/notes/model_integrator_run_time.md).
+    lines += [".options klu method=trap chgtol=1e-13",
+              f".save {saved}", ".control", f"tran 0.1n {stop:.6e} 0 {LARGEST_STEP_NS:g}n",
+              f"wrdata {record} {saved}", ".endc", ".end"]
     return lines
 
 
@@ -736,10 +1095,14 @@ def measure(env, folder):
     params = {"vref": vref}
 
     # INTEGRATORS, SUMMER AND DAC UNIT WEIGHTS
-    steps = sequence()
+    steps = walk_sequence()
     weight_cycles = weight_sequence(vref)
     figures["cpu_integrators_s"] = modulator.run_ngspice(env, integrator_deck(env, steps, weight_cycles),
                                                          "integrators")
+    # the held run goes one cycle past its last step for the last reading
+    held = hold_sequence(vref)
+    lines = integrator_deck(env, held + held[-1:], [], "levels.txt")
+    figures["cpu_integrators_s"] += modulator.run_ngspice(env, lines, "levels")
     record = env["dir"] / "integrators.txt"
     # the unit-weight cycles start after the bridge cycle and the settling ones
     first = len(steps) + 1 + len(WEIGHT_SETTLE_UNITS)
@@ -752,7 +1115,8 @@ def measure(env, folder):
     weights = (np.array(weight_p) + np.array(weight_n)) / 2
 
     readings = integrator_readings(record, len(steps))
-    fit = integrator_parameters(readings, steps, weights, vref)
+    held_readings = integrator_readings(env["dir"] / "levels.txt", len(held))
+    fit = integrator_parameters((readings, steps), (held_readings, held), weights, vref)
     params["b1"] = fit["b1"]
     params["c"] = fit["c"]
     for i in range(4):
@@ -760,36 +1124,31 @@ def measure(env, folder):
         params[f"int2_g{i}"] = fit["int2_g"][i]
     for code in CODES:
         params[f"step_error_{code}"] = fit["step_error"][code]
+    for code in HOLD_CODES:
+        params[f"input_error_{code}"] = fit["input_error"][code]
+    figures["int1_input_departure_uv"] = 1e6 * departure(list(fit["input_error"].values()), vref)
     figures["int1_fit_rms_uv"] = 1e6 * fit["int1_fit_rms"]
     figures["int2_fit_rms_uv"] = 1e6 * fit["int2_fit_rms"]
     figures["x1_span_mv"] = 1e3 * float(np.ptp(readings["x1"]))
     figures["x2_span_mv"] = 1e3 * float(np.ptp(readings["x2"]))
-    measured = slice(1, len(steps))
+    figures["x2_span_held_mv"] = 1e3 * float(np.ptp(held_readings["x2"]))
+    measured = slice(WARM_UP_CYCLES, len(steps))
     a0, a1, a2, gain_u = summer_weights(readings["u"][measured], readings["x1"][measured],
                                         readings["x2"][measured], readings["summing"][measured])
     params.update(a0=a0, a1=a1, a2=a2)
     figures["summer_gain_u"] = gain_u
 
     # QUANTIZER
-    # The brackets start QUANTIZER_BRACKET_MV either side of each ideal threshold, more than
-    # the 37.5 mV that the quantizer rows allow, and six passes leave each trip point within
-    # 1 mV in y units, at two thirds of the nine passes' CPU time. A trip point outside its
-    # bracket voids the run. The bisection's own figure has 'error' in its name, which
-    # run_ngspice reads as a failure, so it is not printed; trip_error_max_mv is the same figure.
-    edits = {"let passes = 9": f"let passes = {QUANTIZER_PASSES}",
-             "let lo = ideal - 128": f"let lo = ideal - {QUANTIZER_BRACKET_MV:g}",
-             "let hi = ideal + 128": f"let hi = ideal + {QUANTIZER_BRACKET_MV:g}",
-             '    echo "trip_error_max_mv = $&worst"': None}
-    lines = reused_deck(env, "quantizer.sp", "* tailorsigma model blocks, quantizer trip points",
-                        ("quantizer.sp",), edits)
-    figures["cpu_quantizer_s"] = modulator.run_ngspice(env, lines, "quantizer")
-    trips, g = trip_points(env["dir"] / "quantizer.log")
+    trips, g, common_mode, cpu = search_trip_points(env, env["dir"])
+    figures["cpu_quantizer_s"] = cpu
+    if np.any(np.diff(trips) <= 0):
+        raise ParameterError(f"trip points out of order: {trips}")
     for j in range(UNITS):
-        params[f"trip_{j + 1}"] = trips[j]
+        params[f"trip_{j + 1}"] = trips[j] / 1000
     figures["quantizer_g"] = g
     # the quantizer rows' figures, from the same draw as the model's trip points
-    figures["trip_error_max_mv"] = trip_error_max_mv(trips)
-    figures.update(read_named(env["dir"] / "quantizer.log", ["preamp_cm_p1_mv"]))
+    figures["trip_error_max_mv"] = trip_error_max_mv(trips / 1000)
+    figures["preamp_cm_p1_mv"] = common_mode
 
     # NOISE
     # The p2 operating point must hold x1 at zero and its common mode near vcm. A start whose

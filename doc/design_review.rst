@@ -168,7 +168,7 @@ are listed in ``signoff/pending``.
    * - F5
      - Comparator mismatch was not simulated
      - major
-     - Trip points by bisection in one run, 20 fixed seeds at tt and no mismatch at every corner
+     - Trip points searched on the quantizer's circuit, 20 fixed seeds at tt and no mismatch at every corner
      - ``quantizer_trips`` and ``quantizer_trips_mismatch``; the comparator's third sizing, with
        rppd preamp loads and four-fold reference devices, meets the mismatch row
        (``doc/notes/comparator_mismatch.md``)
@@ -207,7 +207,7 @@ are listed in ``signoff/pending``.
    * - P2
      - The quantizer bench and the model's block runs would add 50 to 76 minutes
      - major
-     - Trip points by bisection in one run; one model bench per corner and seed, whose quantizer and unit-weight runs also give the quantizer and DAC rows their figures
+     - Trip points searched in a few short passes; one model bench per corner and seed, whose quantizer and unit-weight runs also give the quantizer and DAC rows their figures
      - ``cpu_s`` of the model bench in the README
      - yes
    * - P3
@@ -219,7 +219,7 @@ are listed in ``signoff/pending``.
    * - P4
      - A row with samples and no corners runs at tt only
      - major
-     - ``harmonic_dwa`` judged over its 20 draws at tt; ``sndr`` and ``dynamic_range`` at every corner
+     - ``harmonic_dwa`` names tt, ss_cold and ff_hot, 20 draws at each; ``sndr`` and ``dynamic_range`` at every corner
      - the model rows
      - no, the model is not built
    * - P5

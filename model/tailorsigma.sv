@@ -3,7 +3,7 @@
 module tailorsigma;
 
     localparam real PI = 3.141592653589793;
-    localparam int  KEYS = 48;
+    localparam int  KEYS = 55;
 
     // PARAMETERS
     string keys [KEYS];
@@ -16,6 +16,7 @@ module tailorsigma;
     real int1_g [0:3];
     real int2_g [0:3];
     real step_error [0:8];          // added to x1 after a step with code k
+    real input_error [1:7];         // added to x1 at an input on the DAC level of code k
     real trip [1:8];                // comparator trip points in y units
     real weight [1:8];              // (unit_p + unit_n) / 2
     real weight_mean;
@@ -174,6 +175,7 @@ module tailorsigma;
         for (int i = 0; i <= 3; i++) add_key($sformatf("int1_g%0d", i));
         for (int i = 0; i <= 3; i++) add_key($sformatf("int2_g%0d", i));
         for (int k = 0; k <= 8; k++) add_key($sformatf("step_error_%0d", k));
+        for (int k = 1; k <= 7; k++) add_key($sformatf("input_error_%0d", k));
         for (int j = 1; j <= 8; j++) add_key($sformatf("trip_%0d", j));
         for (int j = 1; j <= 8; j++) add_key($sformatf("unit_p_%0d", j));
         for (int j = 1; j <= 8; j++) add_key($sformatf("unit_n_%0d", j));
@@ -260,6 +262,8 @@ module tailorsigma;
         end
         for (int k = 0; k <= 8; k++)
             step_error[k] = value_of($sformatf("step_error_%0d", k));
+        for (int k = 1; k <= 7; k++)
+            input_error[k] = value_of($sformatf("input_error_%0d", k));
         weight_mean = 0.0;
         for (int j = 1; j <= 8; j++) begin
             trip[j] = value_of($sformatf("trip_%0d", j));
@@ -316,7 +320,20 @@ module tailorsigma;
         return int2_g[0] + z * (int2_g[1] + z * (int2_g[2] + z * int2_g[3]));
     endfunction
 
-    real    u, y, v, x1, x2, x1_next, x2_next;
+    // linear between the DAC levels of codes 1 to 7, held at the end values beyond them
+    function automatic real int1_input_error(real input_v);
+        real position;
+        int  below;
+        position = 4.0 * input_v / vref + 4.0;
+        if (position <= 1.0)
+            return input_error[1];
+        if (position >= 7.0)
+            return input_error[7];
+        below = int'($floor(position));
+        return input_error[below] + (position - real'(below)) * (input_error[below + 1] - input_error[below]);
+    endfunction
+
+    real    input_v, u, y, v, x1, x2, x1_next, x2_next;
     int     out_file;
     int     code_changes;
     int     code_sum;
@@ -354,7 +371,8 @@ module tailorsigma;
         // settling samples before n = 0 are not recorded.
         for (int n = -settle; n < samples; n++) begin
             // INPUT AND SUMMER
-            u = input_at(n) + noise_rms_v * gaussian();
+            input_v = input_at(n);
+            u = input_v + noise_rms_v * gaussian();
             y = a0 * u + a1 * x1 + a2 * x2;
 
             // COMPARATORS AND DWA
@@ -385,7 +403,8 @@ module tailorsigma;
             end
 
             // INTEGRATORS
-            x1_next = int1_transfer(x1 + b1 * (weight_mean * u - v)) + step_error[code];
+            x1_next = int1_transfer(x1 + b1 * (weight_mean * u - v)) + step_error[code]
+                      + int1_input_error(input_v);
             x2_next = int2_transfer(x2 + c * x1);
             x1 = x1_next;
             x2 = x2_next;

@@ -32,6 +32,7 @@ KEYS = (
     + tuple(f"int1_g{i}" for i in range(4))
     + tuple(f"int2_g{i}" for i in range(4))
     + tuple(f"step_error_{k}" for k in range(9))
+    + tuple(f"input_error_{k}" for k in range(1, 8))
     + tuple(f"trip_{j}" for j in range(1, 9))
     + tuple(f"unit_p_{j}" for j in range(1, 9))
     + tuple(f"unit_n_{j}" for j in range(1, 9))
@@ -53,6 +54,8 @@ def ideal_parameters(vref=loop.VREF):
         values[f"int2_g{i}"] = 1.0 if i == 1 else 0.0
     for k in range(9):
         values[f"step_error_{k}"] = 0.0
+    for k in range(1, 8):
+        values[f"input_error_{k}"] = 0.0
     for j, trip in enumerate(loop.thresholds(vref), start=1):
         values[f"trip_{j}"] = float(trip)
         values[f"unit_p_{j}"] = 1.0

@@ -126,6 +126,27 @@ def test_int1_offset_moves_the_mean_code(ideal, key):
     assert figures["mean_code"] == pytest.approx(5.3, abs=2 / 1024)
 
 
+@pytest.mark.parametrize("error", [0.0075, -0.0075])
+def test_an_input_error_on_its_level_moves_the_mean_code(ideal, error):
+    # 0.5 of full scale is the level of code 6, so only input_error_6 acts there
+    bent = changed(ideal, input_error_6=error, input_error_2=-error, input_error_7=3 * error)
+    figures = model.dc_run(bent, 0.5, cycles=1024)
+    assert figures["mean_code"] == pytest.approx(6 + error / 0.0075 / 10, abs=2 / 1024)
+
+
+def test_an_input_error_is_straight_between_the_levels(ideal):
+    # 0.3 of full scale lies 0.2 of the way from the level of code 5 to that of code 6
+    bent = changed(ideal, input_error_5=0.0075, input_error_6=-0.0075)
+    figures = model.dc_run(bent, 0.3, cycles=1024)
+    assert figures["mean_code"] == pytest.approx(5.2 + 0.6 / 10, abs=2 / 1024)
+
+
+def test_an_input_error_is_held_beyond_the_outer_levels(ideal):
+    bent = changed(ideal, input_error_7=0.0075, input_error_6=-0.0075)
+    figures = model.dc_run(bent, 0.9, cycles=1024)
+    assert figures["mean_code"] == pytest.approx(7.6 + 0.1, abs=2 / 1024)
+
+
 def test_equal_unit_gain_leaves_the_mean_code(ideal):
     # u is sampled on the same units as the DAC, so a common unit gain cancels
     scaled = changed(ideal, **{f"unit_p_{j}": 1.02 for j in range(1, 9)})

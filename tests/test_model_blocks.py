@@ -81,20 +81,36 @@ def step_errors(code):
     return 1e-4 * (code - 4) + 3e-5 * (code % 3) - (3e-5 if code == 4 else 0)
 
 
-def readings_of(steps, weights=np.ones(8), coupling=0.0, b1=0.5, c=1.0, errors=step_errors):
+def no_input_error(u):
+    return 0.0
+
+
+def readings_of(steps, weights=np.ones(8), coupling=0.0, b1=0.5, c=1.0, errors=step_errors,
+                input_errors=no_input_error):
     """Readings of a model int1 and int2; coupling moves the x1 reading by that much of u."""
     x1, x2 = [0.0], [0.0]
     for code, u in steps:
         level = blocks.dac_level(blocks.thermometer(code), weights, VREF)
         x2.append(cubic(G2, x2[-1] + c * (x1[-1] + coupling * u)))
-        x1.append(cubic(G1, x1[-1] + b1 * (np.mean(weights) * u - level)) + errors(code))
+        x1.append(cubic(G1, x1[-1] + b1 * (np.mean(weights) * u - level)) + errors(code)
+                  + input_errors(u))
     inputs = np.array([u for _, u in steps] + [steps[-1][1]])
     return {"x1": np.array(x1) + coupling * inputs, "x2": np.array(x2), "u": inputs}
 
 
+def runs_of(walk=None, held=None, **model):
+    """The walk and the held run of the bench, each with the readings of the same model int1."""
+    walk = blocks.walk_sequence() if walk is None else walk
+    held = blocks.hold_sequence(VREF) if held is None else held
+    return (readings_of(walk, **model), walk), (readings_of(held, **model), held)
+
+
+def fit_of(weights=np.ones(8), **model):
+    return blocks.integrator_parameters(*runs_of(weights=weights, **model), weights, VREF)
+
+
 def test_the_bench_sequence_gives_back_its_model():
-    steps = blocks.sequence()
-    fit = blocks.integrator_parameters(readings_of(steps), steps, np.ones(8), VREF)
+    fit = fit_of()
     assert fit["b1"] == pytest.approx(0.5, rel=1e-6)
     assert fit["c"] == pytest.approx(1.0, rel=1e-6)
     assert fit["int2_g"] == pytest.approx(G2, rel=1e-4, abs=1e-9)
@@ -106,49 +122,136 @@ def test_the_bench_sequence_gives_back_its_model():
 
 
 def test_unequal_step_errors_land_on_their_codes_in_either_order():
-    steps = blocks.sequence()
     for sign in (1, -1):
         errors = lambda code: sign * 2e-4 * (code == 0) - sign * 2e-4 * (code == 8)  # noqa: E731
-        fit = blocks.integrator_parameters(readings_of(steps, errors=errors), steps, np.ones(8), VREF)
+        fit = fit_of(errors=errors)
         assert fit["step_error"][0] == pytest.approx(sign * 2e-4, abs=1e-8)
         assert fit["step_error"][8] == pytest.approx(-sign * 2e-4, abs=1e-8)
 
 
 def test_a_halved_b1_or_c_is_measured_as_such():
-    steps = blocks.sequence()
-    fit = blocks.integrator_parameters(readings_of(steps, b1=0.25, c=0.5), steps, np.ones(8), VREF)
+    fit = fit_of(b1=0.25, c=0.5)
     assert fit["b1"] == pytest.approx(0.25, rel=1e-6)
     assert fit["c"] == pytest.approx(0.5, rel=1e-6)
 
 
 def test_the_coupling_of_u_into_x1_stays_out_of_the_fit():
-    steps = blocks.sequence()
-    fit = blocks.integrator_parameters(readings_of(steps, coupling=7e-4), steps, np.ones(8), VREF)
+    fit = fit_of(coupling=7e-4)
     assert fit["b1"] == pytest.approx(0.5, rel=1e-4)
     for code in blocks.CODES:
         assert fit["step_error"][code] == pytest.approx(step_errors(code) - step_errors(4), abs=2e-6)
 
 
 def test_unit_weights_are_not_counted_as_step_errors():
-    steps = blocks.sequence()
     weights = 1 + 0.002 * np.array([1, -1, 2, 0, -2, 1, 0, -1])
-    fit = blocks.integrator_parameters(readings_of(steps, weights=weights), steps, weights, VREF)
+    fit = fit_of(weights=weights)
     for code in blocks.CODES:
         assert fit["step_error"][code] == pytest.approx(step_errors(code) - step_errors(4), abs=1e-8)
 
 
-def test_readings_of_the_wrong_length_fail():
-    steps = blocks.sequence()
-    readings = readings_of(steps)
-    readings["x2"] = readings["x2"][:-1]
+# INPUT ERRORS
+LEVELS = [-0.45, -0.3, -0.15, 0.0, 0.15, 0.3, 0.45]
+BENT = [-2.6e-4, -2.7e-4, -1.3e-4, 0.0, 2.0e-5, 6.0e-5, 5.0e-5]
+
+
+def bent(u):
+    """An input error that bends away from a line, straight between the levels as the model draws it."""
+    return float(np.interp(u, LEVELS, BENT))
+
+
+# The line in BENT is an input gain, which b1 takes, and b1 takes a DAC gain with it that the step
+# errors give back.
+SLOPE = np.polyfit(LEVELS, BENT, 1)[0]
+DEPARTURE = np.array(BENT) - SLOPE * np.array(LEVELS)
+
+
+def line_in_steps(code):
+    return SLOPE * blocks.code_level(code, VREF)
+
+
+def test_an_input_error_comes_back_on_its_levels_and_leaves_the_step_errors():
+    fit = fit_of(input_errors=bent)
+    assert list(fit["input_error"].values()) == pytest.approx(DEPARTURE, abs=2e-7)
+    assert fit["b1"] == pytest.approx(0.5 + SLOPE, abs=1e-6)
+    for code in blocks.CODES:
+        expected = step_errors(code) - step_errors(4) + line_in_steps(code)
+        assert fit["step_error"][code] == pytest.approx(expected, abs=2e-7)
+    assert fit["int1_fit_rms"] < 1e-7
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_an_error_that_follows_the_input_is_no_step_error(sign):
+    fit = fit_of(errors=lambda code: 0.0, input_errors=lambda u: sign * bent(u))
+    assert list(fit["input_error"].values()) == pytest.approx(sign * DEPARTURE, abs=2e-7)
+    for code in blocks.CODES:
+        assert fit["step_error"][code] == pytest.approx(sign * line_in_steps(code), abs=2e-7)
+
+
+def test_an_error_that_follows_the_code_is_no_input_error():
+    fit = fit_of(errors=lambda code: 2e-4 * (code == 6))
+    assert fit["step_error"][6] == pytest.approx(2e-4, abs=1e-6)
+    for code in blocks.HOLD_CODES:
+        assert abs(fit["input_error"][code]) < 1e-6
+
+
+def test_the_input_basis_interpolates_and_holds_its_ends():
+    basis = blocks.input_basis([-0.6, -0.45, -0.24, 0.0, 0.375, 0.5], VREF)
+    assert basis.shape == (6, 7)
+    assert basis.sum(axis=1) == pytest.approx(np.ones(6))
+    assert basis[0] == pytest.approx(np.eye(7)[0])
+    assert basis[1] == pytest.approx(np.eye(7)[0])
+    assert basis[2][1:3] == pytest.approx([0.6, 0.4])
+    assert basis[3] == pytest.approx(np.eye(7)[3])
+    assert basis[4][5:7] == pytest.approx([0.5, 0.5])
+    assert basis[5] == pytest.approx(np.eye(7)[6])
+
+
+def test_the_departure_is_read_against_a_line():
+    levels = blocks.code_level(np.array(blocks.HOLD_CODES), VREF)
+    assert blocks.departure(3e-4 + 2e-3 * levels, VREF) == pytest.approx(0.0, abs=1e-12)
+    bump = np.array([0, 0, 0, 7e-5, 0, 0, 0])
+    # a line through seven points moves 1/7 of a lone bump
+    assert blocks.departure(bump, VREF) == pytest.approx(6e-5, rel=1e-9)
+    assert blocks.departure(-bump, VREF) == pytest.approx(6e-5, rel=1e-9)
+
+
+def test_the_held_run_warms_up_on_its_first_level_and_walks_down():
+    held = blocks.hold_sequence(VREF)
+    assert held[:blocks.WARM_UP_CYCLES] == [held[0]] * blocks.WARM_UP_CYCLES
+    levels = held[blocks.WARM_UP_CYCLES:]
+    assert len(levels) == 7 * blocks.HOLD_CYCLES
+    for code, u in held:
+        assert u == pytest.approx(blocks.code_level(code, VREF))
+    assert [code for code, _ in levels[::blocks.HOLD_CYCLES]] == [7, 6, 5, 4, 3, 2, 1]
+
+
+def test_x2_off_its_range_in_the_held_run_leaves_int2_alone():
+    walk, held = runs_of()
+    clean = blocks.integrator_parameters(walk, held, np.ones(8), VREF)
+    # int2 at its rail, as an OTA1 offset of a mismatch draw can drive it
+    held[0]["x2"][:] = 0.9
+    railed = blocks.integrator_parameters(walk, held, np.ones(8), VREF)
+    assert railed["c"] == pytest.approx(clean["c"], rel=1e-12)
+    assert railed["int2_g"] == pytest.approx(clean["int2_g"], rel=1e-12)
+
+
+def test_runs_without_a_second_input_for_their_codes_fail():
+    walk = [step for step in blocks.walk_sequence() if step[0] in (0, 4, 8)]
     with pytest.raises(ParameterError):
-        blocks.integrator_parameters(readings, steps, np.ones(8), VREF)
+        blocks.integrator_parameters(*runs_of(walk=walk), np.ones(8), VREF)
+
+
+def test_readings_of_the_wrong_length_fail():
+    walk, held = runs_of()
+    held[0]["x2"] = held[0]["x2"][:-1]
+    with pytest.raises(ParameterError):
+        blocks.integrator_parameters(walk, held, np.ones(8), VREF)
 
 
 def test_a_code_missing_from_the_sequence_fails():
-    steps = [(1, u) if code == 0 else (code, u) for code, u in blocks.sequence()]
+    walk = [(1, u) if code == 0 else (code, u) for code, u in blocks.walk_sequence()]
     with pytest.raises(ParameterError):
-        blocks.integrator_parameters(readings_of(steps), steps, np.ones(8), VREF)
+        blocks.integrator_parameters(*runs_of(walk=walk), np.ones(8), VREF)
 
 
 def test_the_dac_level_follows_the_selected_weights():
@@ -324,7 +427,7 @@ def test_the_parameter_file_holds_every_key_in_order(tmp_path):
     lines = (tmp_path / "model_params.txt").read_text().splitlines()
     assert [line.split(" = ")[0] for line in lines] == blocks.KEYS
     assert blocks.read_parameters(tmp_path / "model_params.txt") == pytest.approx(params)
-    assert len(blocks.KEYS) == 48
+    assert len(blocks.KEYS) == 55
 
 
 def test_a_missing_or_unknown_key_is_not_written(tmp_path):
@@ -353,43 +456,10 @@ def test_a_garbled_parameter_file_fails(tmp_path):
 
 
 # LOGS
-def quantizer_log(path, trips=(-525.25, -377.25, -227.25, -75.75, 75.75, 227.25, 377.25, 525.25),
-                  drop=None, extra=""):
-    lines = ["vcmq_mv = 375.373", "g = 0.11635"]
-    lines += [f"trip{j}_mv = {value}" for j, value in enumerate(trips, start=1) if j != drop]
-    path.write_text("\n".join(lines) + "\n" + extra)
-
-
-def test_trip_points_are_read_in_volts_of_u(tmp_path):
-    quantizer_log(tmp_path / "quantizer.log")
-    trips, g = blocks.trip_points(tmp_path / "quantizer.log")
-    assert trips == pytest.approx([-0.52525, -0.37725, -0.22725, -0.07575,
-                                   0.07575, 0.22725, 0.37725, 0.52525])
-    assert g == pytest.approx(0.11635)
-
-
-def test_a_missing_trip_point_fails(tmp_path):
-    quantizer_log(tmp_path / "quantizer.log", drop=5)
-    with pytest.raises(ParameterError):
-        blocks.trip_points(tmp_path / "quantizer.log")
-
-
-def test_a_bisection_without_figures_fails(tmp_path):
-    quantizer_log(tmp_path / "quantizer.log", extra="no figures: 1 transients stopped before their end\n")
-    with pytest.raises(ParameterError):
-        blocks.trip_points(tmp_path / "quantizer.log")
-
-
-def test_trip_points_out_of_order_fail(tmp_path):
-    quantizer_log(tmp_path / "quantizer.log", trips=(-525, -377, -76, -227, 76, 227, 377, 525))
-    with pytest.raises(ParameterError):
-        blocks.trip_points(tmp_path / "quantizer.log")
-
-
 def test_a_garbled_or_repeated_figure_fails(tmp_path):
-    quantizer_log(tmp_path / "quantizer.log", extra="trip3_mv = -227.2x\n")
+    (tmp_path / "quantizer.log").write_text("g = 0.11635\ng = 0.11635\n")
     with pytest.raises(ParameterError):
-        blocks.trip_points(tmp_path / "quantizer.log")
+        blocks.read_named(tmp_path / "quantizer.log", ["g"])
     (tmp_path / "noise.log").write_text("noise_op_x1 = nan\n")
     with pytest.raises(ParameterError):
         blocks.read_named(tmp_path / "noise.log", ["noise_op_x1"])
@@ -555,3 +625,192 @@ def test_a_record_that_ends_early_or_lacks_a_node_fails(tmp_path):
     (tmp_path / "short.txt").write_text(text)
     with pytest.raises(ParameterError):
         blocks.weight_readings(tmp_path / "short.txt", 21)
+
+
+# DECK SOURCES
+def test_a_pwl_source_has_corners_only_where_its_value_changes():
+    text = blocks.pwl([0.6, 0.6, 0.48, 0.48, 0.72])
+    values = [float(word) for word in text[len("pwl("):-1].split()]
+    times, levels = values[0::2], values[1::2]
+    change = blocks.modulator.START + 2 * blocks.modulator.PERIOD + blocks.CHANGE_NS * 1e-9
+    assert times[1:3] == pytest.approx([change, change + 1e-9])
+    assert levels == pytest.approx([0.6, 0.6, 0.48, 0.48, 0.72])
+    assert len(times) == 5
+    assert blocks.pwl([1.2] * 6) == "pwl(0 1.2)"
+
+
+# QUANTIZER SEARCH
+LATCH_TIMES = np.array(blocks.LATCH_READ_NS)
+
+
+def latch(level, trip, gain=2.0, kick=0.0):
+    """o1 - o2 (V) of a latch that regenerates from the input's distance to its trip (mV) with a
+    time constant of 0.2 ns, plus a part that does not follow the input and dies out by 1.5 ns."""
+    growing = -gain * 1e-3 * (level - trip) * np.exp((LATCH_TIMES - 1.0) / 0.2)
+    fading = kick * np.clip(1.5 - LATCH_TIMES, 0, None)
+    return np.clip(growing + fading, -1.2, 1.2)
+
+
+def search(trip, ideal=-525.0, preamp_zero=-530.0, passes=6, **latch_options):
+    tests = []
+    level = ideal
+    for number in range(1, passes + 1):
+        tests.append((level, int(level > trip), latch(level, trip, **latch_options)))
+        kind, value = blocks.trip_search(tests, ideal, preamp_zero)
+        if kind == "trip":
+            return value, number
+        level = value
+    raise AssertionError("not bracketed")
+
+
+@pytest.mark.parametrize("trip", [-560.3, -538.0, -526.4, -525.0, -519.7, -497.2, -470.9])
+def test_a_trip_point_comes_back_within_a_tenth_of_a_millivolt(trip):
+    value, passes = search(trip, kick=0.01)
+    assert value == pytest.approx(trip, abs=0.1)
+    assert passes <= 4
+
+
+def test_a_preamp_zero_near_the_trip_point_ends_the_search_in_two_passes():
+    value, passes = search(-527.3, preamp_zero=-527.0)
+    assert value == pytest.approx(-527.3, abs=0.05)
+    assert passes == 2
+
+
+def test_a_trip_point_outside_the_window_voids_the_search():
+    with pytest.raises(ParameterError):
+        search(-525.0 - blocks.QUANTIZER_WINDOW_MV - 0.5, preamp_zero=math.nan, passes=20)
+    with pytest.raises(ParameterError):
+        search(-525.0 + blocks.QUANTIZER_WINDOW_MV + 3.0, preamp_zero=-500.0, passes=20)
+
+
+def test_contradicting_decisions_fail():
+    tests = [(-530.0, 1, latch(-530.0, -540.0)), (-520.0, 0, latch(-520.0, -510.0))]
+    with pytest.raises(ParameterError):
+        blocks.trip_search(tests, -525.0, -525.0)
+
+
+def test_two_close_tests_that_disagree_put_the_trip_point_between_them():
+    tests = [(-531.0, 0, latch(-531.0, -526.0)), (-526.3, 0, latch(-526.3, -525.9)),
+             (-526.1, 1, latch(-526.1, -526.5)), (-522.0, 1, latch(-522.0, -526.0))]
+    assert blocks.trip_search(tests, -525.0, -525.0) == ("trip", pytest.approx(-526.2))
+
+
+def test_the_latch_zero_lies_between_a_bracketing_pair_and_is_read_late():
+    low, high = (-528.0, latch(-528.0, -526.5, kick=0.05)), (-524.0, latch(-524.0, -526.5, kick=0.05))
+    assert blocks.latch_zero(low, high, bracketing=True) == pytest.approx(-526.5, abs=1e-6)
+    assert blocks.latch_zero(high, low, bracketing=True) == pytest.approx(-526.5, abs=1e-6)
+    # a readout of the wrong sign, as from a latch whose outputs are swapped, gives no zero
+    swapped = (-524.0, -latch(-524.0, -526.5))
+    assert blocks.latch_zero(low, swapped, bracketing=True) is None
+    # two tests on one side extrapolate to the same zero
+    near = (-527.5, latch(-527.5, -526.5))
+    assert blocks.latch_zero(low, near, bracketing=False) == pytest.approx(-526.5, abs=1e-6)
+
+
+def test_saturated_or_garbled_latch_readouts_give_no_zero():
+    saturated = (-600.0, np.full(len(LATCH_TIMES), 1.2)), (-450.0, np.full(len(LATCH_TIMES), -1.2))
+    assert blocks.latch_zero(*saturated, bracketing=True) is None
+    with pytest.raises(ParameterError):
+        blocks.latch_zero((-528.0, np.full(3, 0.01)), (-524.0, np.full(4, -0.01)), bracketing=True)
+    with pytest.raises(ParameterError):
+        blocks.latch_zero((-528.0, np.full(3, math.nan)), (-524.0, np.full(3, -0.01)), bracketing=True)
+
+
+def preamp_outputs(levels, zeros, scale=400.0, swing=0.18):
+    return np.array([[swing * math.tanh((level - zero) / scale) for zero in zeros] for level in levels])
+
+
+def test_preamp_zeros_come_back_from_eight_levels():
+    levels = blocks.ideal_thresholds_mv()
+    zeros = levels + np.array([-1.6, 3.0, -12.5, 0.4, 7.9, -0.8, 22.0, -30.0])
+    found = blocks.preamp_zeros(levels, preamp_outputs(levels, zeros))
+    assert found == pytest.approx(zeros, abs=1.0)
+    # an inverted preamp crosses zero the other way and is not taken, nor one that stays high
+    assert np.all(np.isnan(blocks.preamp_zeros(levels, -preamp_outputs(levels, zeros))))
+    assert np.isnan(blocks.preamp_zeros(levels, preamp_outputs(levels, levels - 200))[0])
+
+
+def test_garbled_preamp_readings_fail():
+    levels = blocks.ideal_thresholds_mv()
+    outputs = preamp_outputs(levels, levels)
+    with pytest.raises(ParameterError):
+        blocks.preamp_zeros(levels[:7], outputs)
+    outputs[3, 2] = math.nan
+    with pytest.raises(ParameterError):
+        blocks.preamp_zeros(levels, outputs)
+
+
+def test_each_level_ramps_in_the_p2_before_its_cycle():
+    text = blocks.level_pwl([-525.0, 75.0], 0.6, -1)
+    start = blocks.QUANTIZER_FIRST_S + blocks.QUANTIZER_PERIOD_S
+    points = [float(value) for value in text[len("pwl("):-1].split()]
+    assert points == pytest.approx([0, 0.8625, start - 150e-9, 0.8625, start - 145e-9, 0.5625], abs=1e-12)
+
+
+def test_the_pass_deck_keeps_the_bench_circuit_and_records_to_the_last_decision(tmp_path):
+    env = dict(deck_env(tmp_path), vcm=0.6)
+    lines, stop = blocks.quantizer_pass_deck(env, [-525.0, -375.0, -225.0], "quantizer_1.txt")
+    assert stop == pytest.approx(blocks.QUANTIZER_FIRST_S + 2 * blocks.QUANTIZER_PERIOD_S + 150e-9, abs=1e-15)
+    assert any(line.startswith("xq yp yn vrefp vrefn vcmq") for line in lines)
+    assert any(line.startswith("vinp inp_src 0 pwl(0 0.3375 ") for line in lines)
+    assert not any("let passes" in line for line in lines)
+    assert lines.count(".control") == 1 and lines[-1] == ".end"
+
+
+def pass_record(path, stop, decisions, trip_distance):
+    """A record of len(decisions) cycles whose comparator m decides decisions[m] and whose latch reads
+    trip_distance[m] mV below its trip point."""
+    times = np.unique(np.concatenate([np.linspace(0, stop, 4001)] + [
+        blocks.QUANTIZER_FIRST_S + m * blocks.QUANTIZER_PERIOD_S + 1e-9 * (blocks.LATCH_EDGE_NS + LATCH_TIMES)
+        for m in range(len(decisions))]))
+    columns = {"time": times, "v(yp)": 0.375 + 0.01 * np.sin(1e7 * times), "v(yn)": 0.373 + 0 * times,
+               "v(inp)": 0.6 + 0 * times, "v(inn)": 0.6 + 0 * times}
+    for k in range(1, 9):
+        columns[f"v(d{k})"] = 0 * times
+        columns[f"v(xq.xc{k}.pa)"] = 0.3 + 0.001 * k + 0 * times
+        columns[f"v(xq.xc{k}.na)"] = 0.3 + 0 * times
+        columns[f"v(xq.xc{k}.o1)"] = 0 * times
+        columns[f"v(xq.xc{k}.o2)"] = 0 * times
+    for m, (decision, distance) in enumerate(zip(decisions, trip_distance)):
+        edge = blocks.QUANTIZER_FIRST_S + m * blocks.QUANTIZER_PERIOD_S + blocks.LATCH_EDGE_NS * 1e-9
+        after = times >= edge
+        columns[f"v(d{m + 1})"] = np.where(after, 1.2 * decision, columns[f"v(d{m + 1})"])
+        late = np.clip((times - edge) * 1e9 - 1.0, 0, None)
+        columns[f"v(xq.xc{m + 1}.o1)"] = np.where(after, 1e-3 * distance * late, 0)
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    path.write_text(" " + " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row)
+                                                              for row in rows) + "\n")
+
+
+def test_pass_readings_give_decisions_readouts_and_the_summer(tmp_path):
+    stop = blocks.QUANTIZER_FIRST_S + 4 * blocks.QUANTIZER_PERIOD_S + 150e-9
+    pass_record(tmp_path / "quantizer_1.txt", stop, [0, 1, 1, 0, 1], [3.0, -2.0, -5.0, 1.0, -4.0])
+    readings = blocks.quantizer_readings(tmp_path / "quantizer_1.txt", [1, 2, 3, 4, 5], stop, 1.2)
+    assert list(readings["decision"]) == [0, 1, 1, 0, 1]
+    at_2ns = list(LATCH_TIMES).index(2.0)
+    assert readings["readout"][:, at_2ns] == pytest.approx([3e-3, -2e-3, -5e-3, 1e-3, -4e-3], abs=1e-9)
+    assert readings["preamp"][2] == pytest.approx(0.001 * np.arange(1, 9), abs=1e-9)
+    # the sine on yp has about 1.67 periods in the common-mode window and leaves a small mean
+    assert readings["common_mode"] == pytest.approx(0.374, abs=0.002)
+    assert readings["y"] == pytest.approx(0.002, abs=0.011)
+
+
+def test_a_pass_that_stopped_early_or_lacks_a_node_fails(tmp_path):
+    stop = blocks.QUANTIZER_FIRST_S + 4 * blocks.QUANTIZER_PERIOD_S + 150e-9
+    pass_record(tmp_path / "quantizer_1.txt", stop - 20e-9, [0] * 5, [1.0] * 5)
+    with pytest.raises(ParameterError):
+        blocks.quantizer_readings(tmp_path / "quantizer_1.txt", [1, 2, 3, 4, 5], stop, 1.2)
+    pass_record(tmp_path / "quantizer_2.txt", stop, [0] * 5, [1.0] * 5)
+    record = tmp_path / "quantizer_2.txt"
+    record.write_text(record.read_text().replace("v(xq.xc3.o2)", "v(xq.xc3.o3)", 1))
+    with pytest.raises(ParameterError):
+        blocks.quantizer_readings(record, [1, 2, 3, 4, 5], stop, 1.2)
+
+
+def test_a_pass_opens_each_tested_comparator_with_the_one_below():
+    levels = [-525.0, -376.0, -227.0, -76.0, 76.0, 227.0, 376.0, 525.0]
+    plan = blocks.pass_plan(levels, [7, 0, 3, 4])
+    assert plan == [(0, -525.0, True), (2, -227.0, False), (3, -76.0, True), (4, 76.0, True),
+                    (6, 376.0, False), (7, 525.0, True)]
+    assert blocks.pass_plan(levels, range(8)) == [(index, level, True) for index, level in enumerate(levels)]

@@ -8,10 +8,10 @@ In sample n the model computes
     y[n]    = a0 u[n] + a1 x1[n] + a2 x2[n]
     d_j     = y[n] > trip_j,  j = 1..8
     v[n]    = (vref / 4) sum_j w_j (sel_j - 1/2),  w_j = (unit_p_j + unit_n_j) / 2
-    x1[n+1] = G1(x1[n] + b1 (wbar u[n] - v[n])) + step_error_k[n]
+    x1[n+1] = G1(x1[n] + b1 (wbar u[n] - v[n])) + step_error_k[n] + E(input[n])
     x2[n+1] = G2(x2[n] + c x1[n])
 
-where g[n] is a unit Gaussian sample, k[n] and sel are the DWA's code and unit selection for the comparator word d, wbar is the mean of the w_j (the input is sampled on the same eight units as the DAC), and G(z) = g0 + g1 z + g2 z^2 + g3 z^3 is an integrator's output against its ideal output over the swing. Unit j of the parameters is bit sel[j - 1] of the logic.
+where g[n] is a unit Gaussian sample, k[n] and sel are the DWA's code and unit selection for the comparator word d, wbar is the mean of the w_j (the input is sampled on the same eight units as the DAC), and G(z) = g0 + g1 z + g2 z^2 + g3 z^3 is an integrator's output against its ideal output over the swing. Unit j of the parameters is bit sel[j - 1] of the logic. E is int1's input error: input_error_k at an input on the DAC level of code k, vref (k/4 - 1) for k = 1..7, straight between those levels and held at the end values beyond them. It is taken at the noiseless input, since the noise sample stands for the circuit's own noise.
 
 ## Parameters
 
@@ -25,6 +25,7 @@ The parameter file holds one `name = value` line for every key below. Blank line
 | int1_g0 .. int1_g3 | G1 coefficients (g0 in V) | 0, 1, 0, 0 |
 | int2_g0 .. int2_g3 | G2 coefficients | 0, 1, 0, 0 |
 | step_error_0 .. step_error_8 | error added to x1 after a step with code k, charge injection included (V) | 0 |
+| input_error_1 .. input_error_7 | error added to x1 at an input on the DAC level of code k, zero at u = 0 and with no line in it (V) | 0 |
 | trip_1 .. trip_8 | comparator trip points in y units (V) | vref (2j - 9) / 8 |
 | unit_p_1 .. unit_p_8, unit_n_1 .. unit_n_8 | relative weights of the DAC units on each side | 1 |
 | noise_rms_v | rms of the white input-referred noise sample added each cycle (V) | 0 |

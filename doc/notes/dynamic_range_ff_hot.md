@@ -41,3 +41,17 @@ with the OTA1 current scaled up, which also lowers kT/C and the thermal term. Ea
 OTA1 and int1 with its layout, beyond the margin of this cut; the row stays in `signoff/pending`
 with the committed design's figure, 80.6 dB, and the best simulated figure, 81.8 dB (attempt 3,
 which fails int1's phase margin).
+
+## Met since the bench fits int1's input error
+The cause above was wrong. The model bench fitted int1 on two input levels, so at ff_hot it put
+int1's bend in the input level (`int1_input_level_error.md`) into the step errors per code, which
+then bent from code to code: -26, 0, +109 and +69 uV at codes 3 to 6 (the bench of 4d824f5 run on
+its own circuits at ff_hot, 80.64 dB). With the input held on seven levels and a step error per
+code fitted beside an input error per level, the same circuits give step errors that rise almost
+linearly with the code (-45, 0, +55 and +84 uV at codes 3 to 6), which acts as a DAC gain error,
+and a dynamic range of 82.50 dB. The noise estimate is the same in both runs (9.4e-10 V², 245 uV
+rms a sample). Model runs on the old parameters give 82.40 dB with the new step errors in their
+place and 82.55 dB with none, so the 80.6 dB came from the step errors and not from the noise.
+The row is met at ff_hot with about 0.5 dB of margin; OTA1's flicker is still twice its budget
+there. Runs: `signoff sim signoff/tailorsigma.toml model --corner ff_hot --samples 0 -j 1` on
+4d824f5 and on the bench of this change, and the real-number model alone on their parameter files.

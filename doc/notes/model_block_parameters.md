@@ -8,25 +8,30 @@ voids the run, and no key has a default.
 
 | deck | what it gives |
 |---|---|
-| `benches/dac_weights.sp`, as it is | unit_p_1..8 and unit_n_1..8 (unit i + 1 is sel i), each side's mean 1 |
-| int1, int2 and the summer, 18 cycles | b1, int1_g0..3, step_error_0..8, c, int2_g0..3, a0..a2 |
+| int1, int2 and the summer, 22 cycles and 12 unit-weight cycles, then 19 held cycles | b1, int1_g0..3, step_error_0..8, input_error_1..7, c, int2_g0..3, a0..a2, unit_p_1..8 and unit_n_1..8 (unit i + 1 is sel i, each side's mean 1) |
 | `benches/quantizer.sp`, six bisection passes | trip_1..8 in volts of u |
 | int1 .noise, p1 and p2 held by DC levels | noise_rms_v |
 
 ## Conventions
 
-- The integrator deck holds u at -0.24 V for eight cycles and at +0.24 V for nine, after a warm-up
-  cycle at code 4. The codes walk x1 over +-0.12 V, and x2 follows from -0.12 to +0.19 V.
+- The integrator deck (the walk) holds u at -0.24 V for eight cycles and at +0.24 V for nine after
+  five warm-up cycles at code 4. The codes walk x1 over +-0.12 V, and x2 follows from -0.12 to
+  +0.2 V. int2 and the summer are fitted on these cycles. The unit-weight cycles follow.
+- A second deck (the held run) holds u on the DAC level of code k with the DAC at code k, for k = 7
+  down to 1, two cycles each after five warm-up cycles on the first level. The two runs are
+  apart because an OTA1 offset of a mismatch draw lets x1 creep by about a millivolt a cycle, and
+  in one run of both sequences x2 integrated the creep to its rail. u changes in the p2 before a
+  cycle.
 - G1 and b1 come from the code-4 cycles, where the DAC puts no net charge on Cf1. b1 is the ratio
   of the update's slope in u to its slope in x1, so G1 keeps the leak and the curvature. The DAC
   level of each cycle uses the measured unit weights, so unit mismatch is not counted twice.
-- step_error_k is x1 read 125 ns into the p1 after the step, less the G1 prediction. The code-4
-  cycles define G1, so step_error_4 is zero by construction (of order 1e-18 V).
+- What G1 leaves is fitted by least squares as step_error_k per code plus input_error_k on the
+  seven held levels, straight between them and with no line in it, so that b1 keeps the input
+  path's gain. Every code comes at two or more inputs, which keeps the two apart. The input error
+  of the code-4 cycles is taken out of the G1 fit, and the two fits alternate until it settles.
 - y is in volts of u, as the quantizer bench refers its trip points. a1 and a2 are the summing
   node's gains for x1 and x2 over its gain for u, so a0 is 1 by that choice of unit.
 - Six bisection passes leave each trip point within 2 mV of its value in y units.
-- In a seeded run the integrator deck instantiates the blocks in the order of the dac_weights
-  deck, so int1 gets the same capacitor draw in both.
 
 ## Problems met
 
@@ -58,7 +63,8 @@ KLU and ran at every corner.
 
 ## Results
 
-Extracted int1 (parasitics "c", fingers merged), schematics of the other blocks, from
+The figures below are from the first sequence, which had neither the held levels nor the input
+error. Extracted int1 (parasitics "c", fingers merged), schematics of the other blocks, from
 `signoff sim signoff/tailorsigma.toml model_blocks --corner CORNER -j 1` at commit 55a69fb. Figures
 that are not keys are block figures of the same runs.
 
