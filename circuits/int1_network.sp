@@ -91,4 +91,11 @@ xmc5n vcm p2 crn vss sg13_lv_nmos w=1u l=0.13u
 xmc5p vcm p2b crn vdd sg13_lv_pmos w=2u l=0.13u
 xmc6n vbload p2 crb vss sg13_lv_nmos w=1u l=0.13u
 xmc6p vbload p2b crb vdd sg13_lv_pmos w=2u l=0.13u
+
+* INPUT RESERVOIR
+* The switch charge at the p1 edges is drawn from these and not through the 500 ohm source. Without
+* them the sampled charge bent with the input level through the source resistance, by up to 50 uV
+* of x1 a cycle at ff_hot (doc/notes/int1_input_level_error.md).
+xcip inp vss cap_cmim w=44.7u l=44.7u $ 3 pF, as much as Cs: 5 pF did no better at ff_hot
+xcin inn vss cap_cmim w=44.7u l=44.7u $ as xcip
 .ends int1_network

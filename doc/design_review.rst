@@ -228,3 +228,9 @@ are listed in ``signoff/pending``.
      - A row on the model's x1 rms and code changes against the transistors' at 0.3
      - that row and its tests
      - no, the model is not built
+   * - L1
+     - At ff_hot int1's sampled charge bends with the input level through the 500 ohm source
+     - major
+     - 3 pF from each input pin to vss in int1
+     - ``model`` held input levels, ``sndr``, ``harmonic_dwa``
+     - yes

@@ -14,7 +14,7 @@ simulations at the same corner, and its noise is an estimate from .noise.
 | pin | direction | level | note |
 |---|---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V | one supply for analog and logic |
-| inp, inn | in | 0.6 V common mode, full scale 0.6 V differential | bench source 500 ohm each side |
+| inp, inn | in | 0.6 V common mode, full scale 0.6 V differential | bench source 500 ohm each side; 3 pF to vss on chip, about 6.5 pF in p1 |
 | vrefp, vrefn, vcm | in | 0.9, 0.3 and 0.6 V | from the bench, 50 ohm and 1 nF each |
 | p1, p1d, p2, p2d, pl | in | 0/vdd, 1 ns edges | bench clocks through 100 ohm |
 | rst_n | in | logic | clears the DWA pointer and output registers |

@@ -27,6 +27,25 @@ carries 129 fF and inn 261 fF, and inn couples 16 to 26 fF to each n-side bottom
 2.3 fF on the p side. The two sides therefore bend unlike each other, and the departure is mostly
 even in u.
 
+## Fix
+int1_network puts 3 pF (cap_cmim) from each input pin to vss, so the switch charge at the p1 edges
+comes from a node that the 500 ohm source does not set. The departure at ff_hot fell to 5.2 to 6.0
+uV with 3 pF, and 5 pF did no better. With the fix the model bench reads, on the extracted int1:
+
+| corner | input departure (uV) | sndr (dB) | dynamic range (dB) | worst harmonic (dBc) |
+|---|---|---|---|---|
+| tt | 6.7 | 80.28 | 83.75 | -89.8 |
+| ss_cold | 7.6 | 81.43 | 85.12 | -89.0 |
+| ff_hot | 6.0 | 79.17 | 82.66 | -90.4 |
+
+These are single `signoff sim ... model` runs without mismatch, with the held levels and the walk
+in one integrator run. With 0.5 ns in place of the 1 ns largest step the committed design's
+departure at ff_hot stays at 26.5 uV, so the bend is the circuit's, while the 5.2 uV left with the
+reservoir falls to 2.6 uV and is mostly the time step's. int1 passes DRC and LVS, and its
+settling row reads 0.042, 0.071 and 0.034% at tt, ss_cold and ff_hot (`signoff run
+signoff/int1.toml`). dac_gain at ff_hot moved from 0.095% to 0.087%. The planted slip that runs
+the DAC references on p2 reads 0.099% there and is no longer caught (`signoff/pending`).
+
 ## With the bench as committed
 
 The bench now fits the walk and the held levels from two runs, with a 5 ns largest step, and
@@ -36,9 +55,12 @@ searches the trip points in a few short passes (`model_integrator_run_time.md`,
 
 | corner | int1 | input departure (uV) | sndr (dB) | dynamic range (dB) | worst harmonic (dBc) |
 |---|---|---|---|---|---|
-| tt | as drawn | 7.97 | 80.34 | 83.87 | -89.91 |
-| ss_cold | as drawn | 6.81 | 81.50 | 85.13 | -89.89 |
-| ff_hot | as drawn | 29.2 | 76.27 | 82.50 | -80.73 |
+| tt | without the reservoir | 7.97 | 80.34 | 83.87 | -89.91 |
+| ss_cold | without the reservoir | 6.81 | 81.50 | 85.13 | -89.89 |
+| ff_hot | without the reservoir | 29.2 | 76.27 | 82.50 | -80.73 |
+| tt | with 3 pF | 6.98 | 80.22 | 83.92 | -89.96 |
+| ss_cold | with 3 pF | 6.96 | 81.54 | 85.18 | -89.95 |
+| ff_hot | with 3 pF | 6.89 | 79.26 | 82.56 | -90.47 |
 
 ## Bench
 The held levels also showed that an input change early in p1 had not settled at ss_cold by the
