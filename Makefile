@@ -64,11 +64,12 @@ DWA_FLOW_REPORTS := $(DWA_FLOW)/reports/ihp-sg13g2/dwa/base
 dwa_flow: $(DWA_FLOW_RESULTS)/6_final.odb
 
 # The flow's own make would keep its stale stages, so a changed source clears the folder
-# and starts again from synthesis.
+# and starts again from synthesis. Its stages run one after another (-j 1) also when this make
+# runs with -j, since the flow's makefile does not order them for parallel jobs.
 $(DWA_FLOW_RESULTS)/6_final.odb: $(DWA_RTL) $(DWA_FLOW_FILES)
 	@rm -rf $(DWA_FLOW)
 	@mkdir -p $(DWA_FLOW)
-	@$(call run_logged,$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/dwa/config.mk) WORK_HOME=$(abspath $(DWA_FLOW)) finish,$(DWA_FLOW)/flow.log)
+	@$(call run_logged,$(MAKE) -j 1 --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/dwa/config.mk) WORK_HOME=$(abspath $(DWA_FLOW)) finish,$(DWA_FLOW)/flow.log)
 	@test -s $@ || { echo "dwa_flow: the flow left no $@" >&2; exit 1; }
 
 # the committed picture of the routed logic, from the one that the flow saves
