@@ -22,60 +22,52 @@ review of the plan is in `doc/design_review.rst`.
 
 ## Results
 
-Figures come from `.ci/run` on a clean clone of 0927afa ("Take the quantizer and DAC rows from the
-model bench's runs, measure the unit weights in the integrator run, and give the noise deck starts
-that converge for every draw"), which ran `signoff run` on `signoff/int1.toml` and
-`signoff/tailorsigma.toml` and exited with status 0. int1 is simulated from its extracted layout
-(capacitance only) in every deck that uses it, and the other blocks from their schematics. The
-sndr, dynamic_range and harmonic rows come from the real-number model with parameters from block
-simulations at the same corner, with a noise estimate from .noise. The quantizer and DAC rows take
-their figures from the same model bench runs (the trip points by bisection to 1 mV, the unit
-weights from the integrator run), so each seed's draw serves the rows and the model alike.
+int1 is simulated from its extracted layout (capacitance only) in every deck that uses it, and
+the other blocks from their schematics. The sndr, dynamic_range and harmonic rows come from the
+real-number model with parameters from block simulations at the same corner, with a noise estimate
+from .noise. The figures below come from the clean-clone `.ci/run` of 5fe9429 (empty HOME, 8
+cores), which ended after 85 minutes. Every specification row is met but model_agreement, which is
+pending; its faults check failed on two faults that are now listed in `signoff/pending` (below).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| dc_tracking_tt / dc_tracking, error in % of full scale, worst of -0.5, 0, 0.3, 0.5 | at most 0.5 | 0.098 | 0.098 | 0.293 |
-| loop_b1, fitted b1 error at 0.3 (%) | at most 3 | 0.25 | 0.21 | 0.25 |
-| loop_c, fitted c error at 0.3 (%) | at most 3 | 0.16 | 2.12 | 0.17 |
-| loop_feedforward, a2/a1 error at 0.3 (%) | at most 5 | 0.002 | 0.007 | 0.08 |
-| loop_decisions at 0.3 | at most 4 | 0 | 0 | 0 |
-| dwa_rotation, unit-count spread over 256 cycles | at most 1 | 1 | 1 | 1 |
-| dwa_selection, cycles with a wrong unit count | 0 | 0 | 0 | 0 |
-| sndr, model, -3 dBFS (dB) | at least 78 | 80.3 | 81.3 | 78.5 |
-| dynamic_range, model (dB) | at least 82 | 83.1 | 84.5 | 80.6 |
-| harmonic_dwa, model, 20 draws at tt (dBc) | at most -88 | -89.6 (worst of 20) |  |  |
-| int1_settling, extracted (%) | at most 0.1 | 0.042 | 0.072 | 0.034 |
-| ota1_offset, sigma of 40 seeds (mV) | at most 1.5 | 1.27 |  |  |
-| int1_phase_margin (deg) | at least 60 | 74.5 | 82.5 | 67.4 |
+| sndr, model, -3 dBFS (dB) | at least 78 | 80.2 | 81.5 | 79.3 |
+| dynamic_range, model (dB) | at least 82 | 83.9 | 85.2 | 82.6 |
+| harmonic_dwa, model, nominal (dBc) | at most -88 each draw | -90.0 | -90.0 | -90.5 |
+| harmonic_dwa, worst of 20 draws (dBc) | at most -88 | -88.3 | -88.4 | -88.3 |
+| int1_settling, extracted (%) | at most 0.1 | 0.042 | 0.071 | 0.034 |
+| ota1_offset, sigma of 40 seeds (mV) | at most 1.5 | 1.27 | | |
+| int1_phase_margin (deg) | at least 60 | 74.4 | 82.5 | 67.4 |
 | int1_cm_phase_margin (deg) | at least 45 | 88.9 | 89.2 | 89.1 |
 | int2_phase_margin (deg) | at least 60 | 67.9 | 80.0 | 61.2 |
 | int2_cm_phase_margin (deg) | at least 45 | 110.7 | 111.7 | 110.8 |
-| bias_startup (uA) | at least 1 | 4.93 | 3.03 | 7.50 |
-| cm_startup (mV) | at most 50 | 28.0 | 22.9 | 34.4 |
-| power, analog plus routed logic (uW) | at most 550 | 429.3 |  |  |
-| dwa_bench / dwa_reset | 0 / 0 | 0 / 0 |  |  |
-| dwa_setup_slack (ns) | at least 0 | 12.01 |  |  |
-| dwa_hold_slack (ns) | at least 0 | 0.235 |  |  |
-| dwa_route | 0 | 0 |  |  |
-| dac_gain, extracted (%) | at most 0.1 | 0.085 | 0.088 | 0.095 |
+| dc_tracking at -0.5 / 0 / 0.3 / 0.5 (% of full scale) | at most 0.5 | 0.195 / 0 / 0.078 / 0 | 0.195 / 0 / 0.117 / 0.098 | 0.098 / 0.098 / 0.078 / 0.098 |
+| loop_b1 / loop_c at 0.3 (%) | at most 3 / 3 | 0.23 / 0.47 | 0.21 / 0.98 | 0.25 / 0.43 |
+| loop_feedforward at 0.3 (%) | at most 5 | 0.044 | 0.006 | 0.003 |
+| loop_decisions, dwa_rotation, dwa_selection | 4, 1, 0 | 0, 1, 0 | 0, 1, 0 | 0, 1, 0 |
+| dac_gain, extracted (%) | at most 0.1 | 0.076 | 0.080 | 0.085 |
 | int2_gain (%) | at most 1 | 0.87 | 0.98 | 0.86 |
-| quantizer_trips, no mismatch (mV, y units, model bench) | at most 37.5 | 3 | 29 | 5 |
-| quantizer_trips_mismatch, 20 seeds (mV, model bench) | at most 37.5 | 35 (worst of 20) |  |  |
-| quantizer_common_mode (mV, model bench) | 330 to 420 | 374 | 374 | 374 |
-| dac_unit_spread, 20 cap_cmim draws (%, model bench) | at most 0.25 | 0.194 (worst of 20) |  |  |
-| dac_unit_layout, no mismatch (%, model bench) | at most 0.1 | 0.020 | 0.018 | 0.025 |
-| dac_unit_differential, 20 draws (%, model bench) | at most 0.18 | 0.116 (worst of 20) |  |  |
+| bias_startup (uA) | at least 1 | 4.93 | 3.03 | 7.50 |
+| cm_startup (mV) | at most 50 | 27.6 | 23.2 | 33.6 |
+| power, typical (uW) | at most 550 | 430.4 | | |
+| quantizer_trips, no mismatch (mV) | at most 37.5 | 2.4 | 28.1 | 5.0 |
+| quantizer_trips_mismatch, 20 seeds (mV) | at most 37.5 | 35.3 (worst of 20) | | |
+| quantizer_common_mode (mV) | 330 to 420 | 374.2 | 374.3 | 373.8 |
+| dac_unit_spread, 20 cap_cmim draws (%) | at most 0.25 | 0.183 (worst of 20) | | |
+| dac_unit_layout, no mismatch (%) | at most 0.1 | 0.021 | 0.020 | 0.024 |
+| dac_unit_differential, 20 draws (%) | at most 0.18 | 0.144 (worst of 20) | | |
+| dwa_setup_slack / dwa_hold_slack (ns), dwa_route | at least 0 / 0, 0 | 12.0 / 0.235, 0 | | |
+| dwa_bench / dwa_reset | 0 / 0 | 0 / 0 | | |
 
-It ended SIGNOFF OPEN. Not met or without a figure there, each listed in `signoff/pending`:
-- dynamic_range at ff_hot (80.6 dB, OTA1 flicker noise; three attempts in `doc/notes/dynamic_range_ff_hot.md`).
-- model_agreement: modulator_dc does not run the model yet.
-- The stretch rows, printed only: 78.5 dB SNDR and 80.6 dB DR at the worst corner.
-
-Planted faults, all caught: `ota1_mirror_half` (int1_settling, 22.8% at ss_cold),
-`dac_reference_on_p2` (dac_gain, 0.110% at ff_hot), `dac_p2_phases_swapped` (dac_gain, 0.98% at
-ff_hot), `dwa_pointer_stuck` (dwa_bench), `ota1_mirror_half_sndr` (the same OTA1 slip seen by the
-model: sndr 70.3 dB at ff_hot, through the noise and step errors of the rebuilt, extracted int1) and
-`int1_layout_swap` (LVS, in `int1.toml`).
+Faults of the same run: int1_settling catches OTA1's halved mirrors (22.3% at ss_cold), dac_gain
+catches the swapped p2 phases of the DAC (0.85 to 0.91%), and dwa_bench the stuck DWA pointer
+(13203 failed checks). What is not met, or has no figure, is listed in `signoff/pending`:
+- dac_reference_on_p2: since the input reservoir, dac_gain reads 0.099% with this slip at ff_hot,
+  under the 0.1% limit, so the fault is no longer caught.
+- ota1_mirror_half_sndr: with OTA1's mirrors halved the model reads 78.51 dB SNDR at ff_hot, over
+  the 78 dB limit, so the sndr row no longer catches the slip; the dynamic range falls to 81.60 dB
+  there, and int1_settling catches it.
+- model_agreement, model_dynamics and the crossing runs.
 
 ## Requirements and use
 
@@ -89,7 +81,7 @@ that all that failed is listed in `signoff/pending`.
     make test         # the project's own tests
     make modulator VIN_FS=0.3
 
-`make modulator` runs one whole-modulator DC conversion at tt (about 35 CPU minutes) and prints its
+`make modulator` runs one whole-modulator DC conversion at tt (about 20 CPU minutes) and prints its
 figures, then ends with make's "Error 1": `signoff sim` exits non-zero because the model_agreement
 row of that bench has no figure until `modulator_dc` runs the model (`signoff/pending`).
 
@@ -102,31 +94,36 @@ one core, outputs under `build/dwa_flow`), which `make build` also runs:
 
     make dwa_flow
 
-CI runs `.ci/run`, which installs the Python packages, builds the d_cosim library from source, runs
-`make test` and then `signoff run` on each configuration in `signoff/`. Whatever is not met yet is
-listed in `signoff/pending`, which CI prints.
+CI runs `.ci/run`, which installs the packages it needs, builds everything with `make -j 4 build`,
+runs `make test` and then `signoff run` on each configuration in `signoff/`, side by side. Whatever
+is not met yet is listed in `signoff/pending`, which CI prints with the run's wall time
+(`ci_wall_s`) and CPU sum (`cpu_sum_s`).
 
 ## Run time
 
-The recorded run is `.ci/run` on a clean clone of 0927afa with an empty HOME, on 8 cores. It took
-6610 s (`ci_wall_s`, 110 minutes) of the 120 that CI is given: `signoff run signoff/int1.toml`
-about 4 minutes, the spec rows of `signoff/tailorsigma.toml` 5373 s and its faults 989 s. Both aims
-of the design review, 20 CPU minutes a whole-modulator run and 75 minutes of CI, are missed, and the
-margin to CI's limit is 10 minutes (`doc/notes/ci_run_time.md`).
+The clean-clone `.ci/run` of 5fe9429 (empty HOME, 8 cores), started at 13:01:41, built and tested
+in about 2 minutes; `signoff/int1.toml` ran beside the modulator's configuration and ended at
+13:05:42. The 63 model bench runs (the harmonic row's 20 draws at each of tt, ss_cold and ff_hot,
+and the three corners) ended between 13:07:14 and 13:37:55, 14,446 CPU s in all. The twelve
+whole-modulator runs followed in two waves until 14:13:26, and the faults took 803 s. The run
+ended after 5112 s (`ci_wall_s`) with a CPU sum of 31,988 s (`cpu_sum_s`), against the 12,600 s
+that would let two cores finish; that figure is not met.
 
-CPU time by bench, corner and sample (`cpu_s` as each run printed it, up to eight runs at a time):
+CPU time by bench, corner and sample in that run (`cpu_s` as each run printed it, up to eight runs
+at a time):
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| modulator_dc, -0.5 / 0 / 0.3 / 0.5 | 2050 / 2081 / 2075 / 2035 s | 2044 / 2033 / 2002 / 2072 s | 2117 / 2132 / 2122 / 2156 s |
-| model (block simulations) | 378 s; samples 348 to 418 s, and 652 s for sample 7, whose first noise start failed | 386 s | 382 s |
-| startup | 434 s | 412 s | 446 s |
-| power | 215 s | | |
+| model (block simulations) | 181 s; samples 198 to 516 s | 202 s; samples 191 to 250 s | 203 s; samples 197 to 466 s |
+| modulator_dc, -0.5 / 0 / 0.3 / 0.5 | 1115 / 1083 / 1018 / 1022 s | 1091 / 1042 / 1090 / 1078 s | 1204 / 1172 / 1217 / 1214 s |
+| startup | 309 s | 267 s | 277 s |
+| power | 131 s | | |
 
-`signoff run` starts the runs in the order of the rows, the specification's first. The 23 model
-bench runs (three corners, and the 20 draws of harmonic_dwa, which the quantizer and DAC rows
-share) ran first, for about 17 minutes. The twelve whole-modulator runs then took two waves of
-about 34 minutes each on the eight workers. A run has about 290 time points a cycle, nearly all of
-them just after the 22 breakpoints of a cycle (clock edges and the pl breakpoints); looser
-tolerances and a longer largest step did not cut the points, because the step after a breakpoint is
-set by the breakpoint spacing (`doc/notes/modulator_timestep_too_small.md`).
+The slowest modulator_dc run took 1217 CPU s. The 516, 466 and 433 s model runs are draws whose
+first noise start failed (`doc/notes/model_noise_operating_point.md`). `signoff run` starts the
+runs in the order of the rows, the specification's first, so the model runs come before the
+whole-modulator runs, which then need two waves on eight workers. An earlier clean-clone run of the
+same circuits and benches on the same kind of machine took about twice the CPU time a run and
+passed 120 minutes, so the margin depends on the machine's speed on the day
+(`doc/notes/ci_run_time.md`). The whole-modulator decks run damped trapezoidal steps, about half the iterations of the gear deck
+(`doc/notes/modulator_cpu_time.md`).

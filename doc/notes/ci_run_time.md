@@ -1,5 +1,8 @@
 # CI over its 120 minutes
 
+c9e3673 and d4b5697, named below, are revisions of earlier clean-clone CI runs that did not land;
+they are not in the history. d4b5697 had the same circuits and benches as 5fe9429.
+
 ## Failure
 The clean-clone CI run of 3241e1c did not finish within 7200 s. In the run before it (f5b8034) the
 spec check alone took 6911 s, and the faults were still running when its time ran out.
@@ -41,3 +44,86 @@ for about 17 minutes; the twelve `modulator_dc` runs took 2002 to 2156 CPU s in 
 34 minutes. The margin to CI's 120 minutes is 10 minutes, so CI cannot carry the model comparison
 in `modulator_dc` (about 13 more minutes) until the whole-modulator runs are cut; the aims of 1200
 CPU s a run and 75 minutes of CI are missed.
+
+## The harmonic draws at every corner
+
+The specification's harmonic row names no corner, so its 20 unit-capacitor draws now run at tt,
+ss_cold and ff_hot. The model bench therefore runs 63 times in CI, against 23 before, and each
+run got longer: the held input levels and the second integrator run added cycles. Measured in the
+clean-clone run of c9e3673, which had the held levels in the same run as the walk, a model bench
+run took 560 to 650 CPU s with eight runs at a time (about 320 s of integrator runs, 210 s of
+quantizer, 5 s of noise), and up to 1200 s while two to four other simulations shared the machine.
+The 63 runs held all eight workers for about 103 minutes before the first whole-modulator run
+started. The held levels in their own run, as committed after it, add six cycles and a second
+deck.
+
+That cannot fit CI's 120 minutes on eight cores. The model runs alone need 63 x 540 / 8 s, about
+71 minutes of all eight cores, and the twelve whole-modulator runs of about 2050 CPU s follow them
+in two waves of about 34 minutes, before the faults (about 16 minutes, three of them model runs)
+and the build, tests and int1's configuration (about 11 minutes). The CPU sum is about 64,000 s,
+five times the 12,600 s that would let two cores finish. Damped trapezoidal integration with a
+looser charge tolerance later halved the time of a whole-modulator run (`modulator_cpu_time.md`).
+
+## Block and whole-modulator runs cut
+
+Three changes cut the CPU time of the runs that fill CI, with every row and limit unchanged:
+- The model bench's trip points come from a search that reads the latch outputs, in two to four
+  short passes in place of six passes of bisection (`quantizer_trip_search.md`).
+- Its integrator decks take a 5 ns largest step in the quiet parts of each phase, two cycles a
+  held level and no idle breakpoints, about 40 % fewer Newton iterations
+  (`model_integrator_run_time.md`). The step errors at code 8 quoted here before (23 to 105 uV over
+  0.5 to 5 ns) did not reproduce with the committed bench, which reads 45 to 46 uV at each step.
+- The whole-modulator decks run damped trapezoidal steps with forced points through the latch
+  regeneration, about half the iterations of gear (`modulator_cpu_time.md`).
+
+| run | before | after |
+|---|---|---|
+| model bench at tt, single run beside other load | 586 CPU s | 362 CPU s |
+| model bench, 63 runs of a clean-clone run | 560 to 650 CPU s (c9e3673) | 373 to 981 CPU s, 458 on average (d4b5697) |
+| modulator_dc at ss_cold, 0.3, beside the same load | 3294 CPU s | 1727 CPU s |
+| modulator_dc, eight points of a clean-clone run | about 3540 CPU s at ss_cold (c9e3673) | 1923 to 1971 CPU s (d4b5697) |
+
+CI still does not fit. In the clean-clone run of d4b5697 the build, tests and int1's configuration
+took about 7 minutes and the 63 model runs about 63 minutes (28,856 CPU s). The first eight
+whole-modulator runs took about 36 minutes, and the four ff_hot points started at 107 minutes, so
+the run passed its 120 minutes before the faults, where it would have needed about 150. Its CPU sum
+would be about 58,000 s. A further cut of the whole-modulator run by rearranging its forced time
+points did not pay (`modulator_cpu_time.md`), because its iterations are spread over the whole
+cycle. To fit 120 minutes on eight cores, a whole-modulator run has to come to about 1000 CPU s
+with the model runs as they are, and to fit 12,600 CPU s for two cores the whole CI has to shrink
+about fourfold. What is left is fewer devices in the whole-modulator deck (the eight comparators
+hold 299 of its 707 MOS) and fewer simulated cycles in the model bench.
+
+## Within its time
+
+The clean-clone `.ci/run` of 5fe9429 (empty HOME, 8 cores, 2026-12-25, from 13:01:41) ended after
+5112 s, 85 minutes, with the benches and decks of the run above. Its CPU sum was 31,988 s
+(`cpu_sum_s`), against the 12,600 s that two cores would allow, so that figure stays unmet.
+- `make -j 4 build` and the tests took about 2 minutes, and `signoff/int1.toml` ran beside the
+  modulator's configuration and ended at 13:05:42.
+- The 63 model bench runs ended between 13:07:14 and 13:37:55: 14,446 CPU s, 181 to 516 s a run,
+  229 s on average. Four draws took their noise estimate from the second start, after a first
+  start that cost about 60 to 290 s (`model_noise_operating_point.md`).
+- The twelve `modulator_dc` runs took 1018 to 1217 CPU s (13,347 s in all), the first eight from
+  13:34:41 to about 13:54 and the last four until 14:13:26. The spec check took 4189 s.
+- The faults took 803 s.
+
+The same benches took about twice the CPU time a run in the earlier clean-clone run (model runs
+458 s on average, whole-modulator runs 1788 to 1971 s), on the same kind of machine on another
+day. The run time therefore rests on the machine's speed on the day: at that speed this run would
+have needed about 150 minutes, since the 63 model runs come first and the twelve whole-modulator
+runs then need two waves on eight workers.
+
+Tried on 2026-12-25 and not used:
+- reltol=1e-3 in the model bench's integrator decks halved their CPU time, but at ff_hot the input
+  departure rose from 6.9 to 20.2 uV and the model read 77.76 dB SNDR and -84.40 dBc, against
+  79.26 dB and -90.47 dBc; 2e-4 cut 21% and moved step errors by up to 6 uV.
+- On a 24-cycle whole-modulator deck at ff_hot, 0.3: reltol=5e-3 cut 8% of the CPU time and the
+  codes parted from the reference run; vntol=1e-4 and 2 ns clock edges cut nothing; PSP compiled
+  here with OpenVAF for x86-64-v3 ran as fast as the kit's library.
+- Two ngspice threads on that deck gave the same record to the bit. Four such runs at a time took
+  27% less wall time each and 19% more CPU time, eight at a time the same time as single threads.
+  The benches keep one thread a run.
+
+A noise deck whose failing first start stopped early would save the 60 to 290 s of each such
+draw; it is not made.
