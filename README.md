@@ -107,7 +107,10 @@ in about 2 minutes; `signoff/int1.toml` ran beside the modulator's configuration
 and the three corners) ended between 13:07:14 and 13:37:55, 14,446 CPU s in all. The twelve
 whole-modulator runs followed in two waves until 14:13:26, and the faults took 803 s. The run
 ended after 5112 s (`ci_wall_s`) with a CPU sum of 31,988 s (`cpu_sum_s`), against the 12,600 s
-that would let two cores finish; that figure is not met.
+that would let two cores finish; that figure is not met. The clean-clone run of a1631e2, which
+lists the two faults in `signoff/pending`, gave the same figures to the last digit and ended with
+status 0 (SIGNOFF OPEN) after 6385 s, 106 minutes, with a CPU sum of 39,226 s: its model runs took
+290 CPU s on average and its whole-modulator runs 1176 to 1498 s.
 
 CPU time by bench, corner and sample in that run (`cpu_s` as each run printed it, up to eight runs
 at a time):

@@ -127,8 +127,9 @@ at the slow corner and 0.235 ns of hold slack at the fast one (`doc/dwa.md`). Th
 
 - The harmonic row holds with 0.3 dB of margin over its 60 draws.
 - The model is not yet compared with the transistors in `modulator_dc`.
-- CI took 85 of its 120 minutes on 5fe9429; an earlier run of the same benches on the same kind of
-  machine took about twice the CPU time a run (`doc/notes/ci_run_time.md`).
+- CI took 85 of its 120 minutes on 5fe9429 and 106 on a1631e2 two hours later; an earlier run of
+  the same benches on the same kind of machine took about twice the CPU time a run
+  (`doc/notes/ci_run_time.md`).
 - Two planted faults are no longer caught: the DAC references on p2 (dac_gain 0.099% at ff_hot)
   and OTA1's halved mirrors on the sndr row (78.51 dB at ff_hot); `signoff/pending` says why.
 - The crossing runs were not repeated on the present circuits.

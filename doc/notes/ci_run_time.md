@@ -108,6 +108,13 @@ The clean-clone `.ci/run` of 5fe9429 (empty HOME, 8 cores, 2026-12-25, from 13:0
   13:34:41 to about 13:54 and the last four until 14:13:26. The spec check took 4189 s.
 - The faults took 803 s.
 
+The clean-clone run of a1631e2 (from 14:30:24), which differs from 5fe9429 in `signoff/pending`
+and a comment, ended with status 0 after 6385 s, 106 minutes, and a CPU sum of 39,226 s. Its
+figures equal those of 5fe9429 to the last digit. Its 63 model runs took 222 to 653 CPU s (290 on
+average) and ended at 15:16:01, its whole-modulator runs took 1176 to 1498 s and ended at about
+15:59, and its faults took 1061 s. The same decks thus took about a quarter more CPU time than
+two hours before.
+
 The same benches took about twice the CPU time a run in the earlier clean-clone run (model runs
 458 s on average, whole-modulator runs 1788 to 1971 s), on the same kind of machine on another
 day. The run time therefore rests on the machine's speed on the day: at that speed this run would
