@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import dac_weights  # noqa: E402
 import modulator  # noqa: E402
 from sigma import cycles  # noqa: E402
+from sigma.loop import code_level  # noqa: E402
 
 OSR = 64
 BAND = (20.0, 24e3)
@@ -200,11 +201,6 @@ def summer_weights(u, x1, x2, summing):
     if gain_u <= 0:
         raise ParameterError(f"summer fit: u gain {gain_u:.4g} at the summing node")
     return gain_u / gain_u, gain_1 / gain_u, gain_2 / gain_u, gain_u
-
-
-def code_level(code, vref):
-    """Differential DAC level of code k with equal units, vref (k / 4 - 1)."""
-    return vref * (code / 4 - 1)
 
 
 def walk_sequence():

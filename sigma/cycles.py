@@ -1,6 +1,6 @@
 import numpy as np
 
-from sigma.loop import thresholds
+from sigma.loop import code_level, thresholds
 
 B1, C, A1, A2 = 0.5, 1.0, 4.0, 2.0
 LEVELS = 8
@@ -94,7 +94,7 @@ def figures(u, x1, x2, summing, code, selections, vref, vin_fs, first, count, gu
 
     window = slice(first, first + count)
     k = code[window]
-    v = vref * (k / 4 - 1)
+    v = code_level(k, vref)
     x1_now, x1_next = x1[window], x1[first + 1:first + count + 1]
     x2_now, x2_next = x2[window], x2[first + 1:first + count + 1]
 

@@ -11,6 +11,11 @@ def thresholds(vref=VREF):
     return vref * (2 * np.arange(1, UNITS + 1) - 9) / UNITS
 
 
+def code_level(code, vref=VREF):
+    """Differential DAC level of code k with equal units, vref (k / 4 - 1)."""
+    return vref * (code / 4 - 1)
+
+
 def simulate(u, b1, c, a1, a2, vref=VREF):
     """Ideal CIFF loop with delaying integrators, returning x1, x2, y, v and k per sample.
 
@@ -32,7 +37,7 @@ def simulate(u, b1, c, a1, a2, vref=VREF):
         x2[n] = state2
         y[n] = u[n] + a1 * state1 + a2 * state2
         k[n] = np.count_nonzero(y[n] > levels)
-        v[n] = vref * (k[n] / 4 - 1)
+        v[n] = code_level(k[n], vref)
         state2 = state2 + c * state1
         state1 = state1 + b1 * (u[n] - v[n])
 

@@ -236,7 +236,7 @@ def end_corrected_pct(code, x1_first, x1_last, u, vref, b1=0.5):
     """Signed mean DAC level, less the part that the record's end states leave unresolved, minus
     u, in % of full scale: mean(v) + (x1[N] - x1[0]) / (b1 N) - u."""
     code = np.asarray(code)
-    v = vref * (code / 4 - 1)
+    v = loop.code_level(code, vref)
     return 100 * (v.mean() + (x1_last - x1_first) / (b1 * len(code)) - u) / vref
 
 
