@@ -2,6 +2,7 @@
 import argparse
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -86,6 +87,9 @@ FLICKER_FIT = (2e3, BAND[1])
 # mirrors halved, and rejects the far solutions that a start can fall into, 130 mV high for one
 # draw (doc/notes/model_noise_operating_point.md).
 NOISE_STARTS = (1e10, 1e12)
+# ngspice's line where its operating point falls back to a transient run; a start other than the
+# last one stops there (noise_run)
+TRANSIENT_OPERATING_POINT = "Transient op started"
 NOISE_OP_X1_V = 0.01
 NOISE_OP_CM_V = 0.1
 # .noise generators by kind: the kit's PSP, rppd (r3_cmc) and cap_cmim series resistor name them
@@ -1083,6 +1087,32 @@ def spectrum(path):
 
 # RUN
 
+def noise_run(env):
+    """Run the noise deck from one start after another; return its CPU time and the start used.
+
+    The p2 operating point must hold x1 at zero and its common mode near vcm. A start whose
+    operating point does not converge, or converges elsewhere, is followed by the next one. Every
+    start but the last is stopped where ngspice falls back to its transient operating point,
+    which in the draws that needed a second start ran for minutes and failed."""
+    cpu = 0.0
+    tried = []
+    for start, rshunt in enumerate(NOISE_STARTS, start=1):
+        last = start == len(NOISE_STARTS)
+        used, failure = modulator.try_ngspice(env, noise_deck(env, rshunt), "noise",
+                                              abandon=None if last else TRANSIENT_OPERATING_POINT)
+        cpu += used
+        if failure:
+            tried.append(f"rshunt {rshunt:g}: ngspice failed")
+            continue
+        operating = read_named(env["dir"] / "noise.log", ["noise_op_x1", "noise_op_x1_cm"])
+        if (abs(operating["noise_op_x1"]) > NOISE_OP_X1_V
+                or abs(operating["noise_op_x1_cm"] - env["vcm"]) > NOISE_OP_CM_V):
+            tried.append(f"rshunt {rshunt:g}: operating point off, {operating}")
+            continue
+        return cpu, start
+    raise ParameterError(f"noise deck: no start gave an operating point ({'; '.join(tried)})")
+
+
 def measure(env, folder):
     """Simulate the blocks at the corner and seed of env; return the parameters and the figures."""
     env = dict(env, dir=Path(folder))
@@ -1090,15 +1120,26 @@ def measure(env, folder):
     figures = {}
     params = {"vref": vref}
 
-    # INTEGRATORS, SUMMER AND DAC UNIT WEIGHTS
+    # SIMULATIONS
+    # The walk with the unit-weight cycles, the held levels, the trip point search and the noise
+    # deck do not depend on one another, so they run side by side, each as a one-thread ngspice
+    # run in this folder. The held run goes one cycle past its last step for the last reading.
     steps = walk_sequence()
     weight_cycles = weight_sequence(vref)
-    figures["cpu_integrators_s"] = modulator.run_ngspice(env, integrator_deck(env, steps, weight_cycles),
-                                                         "integrators")
-    # the held run goes one cycle past its last step for the last reading
     held = hold_sequence(vref)
-    lines = integrator_deck(env, held + held[-1:], [], "levels.txt")
-    figures["cpu_integrators_s"] += modulator.run_ngspice(env, lines, "levels")
+    walk_deck = integrator_deck(env, steps, weight_cycles)
+    held_deck = integrator_deck(env, held + held[-1:], [], "levels.txt")
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        walk_run = pool.submit(modulator.run_ngspice, env, walk_deck, "integrators")
+        held_run = pool.submit(modulator.run_ngspice, env, held_deck, "levels")
+        search = pool.submit(search_trip_points, env, env["dir"])
+        noise = pool.submit(noise_run, env)
+        walk_cpu, held_cpu = walk_run.result(), held_run.result()
+        trips, g, common_mode, quantizer_cpu = search.result()
+        noise_cpu, noise_start = noise.result()
+
+    # INTEGRATORS, SUMMER AND DAC UNIT WEIGHTS
+    figures["cpu_integrators_s"] = walk_cpu + held_cpu
     record = env["dir"] / "integrators.txt"
     # the unit-weight cycles start after the bridge cycle and the settling ones
     first = len(steps) + 1 + len(WEIGHT_SETTLE_UNITS)
@@ -1135,8 +1176,7 @@ def measure(env, folder):
     figures["summer_gain_u"] = gain_u
 
     # QUANTIZER
-    trips, g, common_mode, cpu = search_trip_points(env, env["dir"])
-    figures["cpu_quantizer_s"] = cpu
+    figures["cpu_quantizer_s"] = quantizer_cpu
     if np.any(np.diff(trips) <= 0):
         raise ParameterError(f"trip points out of order: {trips}")
     for j in range(UNITS):
@@ -1147,25 +1187,8 @@ def measure(env, folder):
     figures["preamp_cm_p1_mv"] = common_mode
 
     # NOISE
-    # The p2 operating point must hold x1 at zero and its common mode near vcm. A start whose
-    # operating point does not converge, or converges elsewhere, is followed by the next one.
-    figures["cpu_noise_s"] = 0.0
-    tried = []
-    for start, rshunt in enumerate(NOISE_STARTS, start=1):
-        cpu, failure = modulator.try_ngspice(env, noise_deck(env, rshunt), "noise")
-        figures["cpu_noise_s"] += cpu
-        if failure:
-            tried.append(f"rshunt {rshunt:g}: ngspice failed")
-            continue
-        operating = read_named(env["dir"] / "noise.log", ["noise_op_x1", "noise_op_x1_cm"])
-        if (abs(operating["noise_op_x1"]) > NOISE_OP_X1_V
-                or abs(operating["noise_op_x1_cm"] - env["vcm"]) > NOISE_OP_CM_V):
-            tried.append(f"rshunt {rshunt:g}: operating point off, {operating}")
-            continue
-        figures["noise_start"] = start
-        break
-    else:
-        raise ParameterError(f"noise deck: no start gave an operating point ({'; '.join(tried)})")
+    figures["cpu_noise_s"] = noise_cpu
+    figures["noise_start"] = noise_start
     holding = noise_kinds(*read_raw(env["dir"] / "noise_holding.raw"))
     terms = noise_terms(spectrum(env["dir"] / "noise_sampling.txt"), holding, params["b1"])
     params["noise_rms_v"] = terms.pop("noise_rms_v")

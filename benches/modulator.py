@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import resource
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -181,30 +181,54 @@ def run_ngspice(env, lines, name):
     return cpu
 
 
-def try_ngspice(env, lines, name):
-    """Run a deck; return its CPU time and, if it failed, the end of its output, else None."""
+def spiceinit(workdir):
+    """The .spiceinit of a run folder: one thread, the kit's OSDI models. Decks that run side by
+    side share it, so it is replaced whole and only when it differs."""
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    text = ("set num_threads=1\nset ng_nomodcheck\nset wr_singlescale\nset wr_vecnames\n"
+            + "".join(f"osdi {pdk / lib}\n" for lib in
+                      ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")))
+    path = workdir / ".spiceinit"
+    if not path.exists() or path.read_text() != text:
+        draft = workdir / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+        draft.write_text(text)
+        os.replace(draft, path)
+
+
+def try_ngspice(env, lines, name, abandon=None):
+    """Run a deck; return its CPU time and, if it failed, the end of its output, else None.
+
+    The CPU time is the user time of this ngspice process alone, so decks may run side by side.
+    Where the output shows the line abandon, the run is stopped there and counts as failed."""
     workdir = env["dir"]
     workdir.mkdir(parents=True, exist_ok=True)
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    (workdir / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset wr_singlescale\nset wr_vecnames\n"
-        + "".join(f"osdi {pdk / lib}\n" for lib in
-                  ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")))
+    spiceinit(workdir)
     path = workdir / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    (workdir / f"{name}.log").write_text(result.stdout)
+    process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=workdir,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    output = []
+    abandoned = None
+    for line in process.stdout:
+        output.append(line)
+        if abandon and abandon in line and abandoned is None:
+            abandoned = line.strip()
+            process.kill()
+    process.stdout.close()
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    text = "".join(output)
+    if abandoned:
+        text += f"\n[the bench stopped this run at '{abandoned}']\n"
+    (workdir / f"{name}.log").write_text(text)
 
-    output = result.stdout.lower()
-    fatal = [line for line in output.splitlines() if "error" in line and "errors" not in line]
+    lower = text.lower()
+    fatal = [line for line in lower.splitlines() if "error" in line and "errors" not in line]
     # ngspice goes on without a d_cosim library it cannot open, with every logic output low
-    fatal += [line for line in output.splitlines() if "cannot open shared library" in line]
-    if result.returncode != 0 or fatal or "simulation interrupted" in output:
-        return cpu, result.stdout[-4000:]
-    return cpu, None
+    fatal += [line for line in lower.splitlines() if "cannot open shared library" in line]
+    if abandoned or process.returncode != 0 or fatal or "simulation interrupted" in lower:
+        return usage.ru_utime, text[-4000:]
+    return usage.ru_utime, None
 
 
 def per_cycle(data, first, count, vdd):
