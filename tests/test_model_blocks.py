@@ -1,4 +1,5 @@
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -814,3 +815,90 @@ def test_a_pass_opens_each_tested_comparator_with_the_one_below():
     assert plan == [(0, -525.0, True), (2, -227.0, False), (3, -76.0, True), (4, 76.0, True),
                     (6, 376.0, False), (7, 525.0, True)]
     assert blocks.pass_plan(levels, range(8)) == [(index, level, True) for index, level in enumerate(levels)]
+
+
+# RUNNING DECKS
+FAKE_NGSPICE = """#!/bin/sh
+# stands in for ngspice: prints the lines of the deck that start with '*say ', then busy-waits
+# where a deck asks for it, so that a run that is not stopped takes its time
+sed -n 's/^\\*say //p' "$2"
+if grep -q '^\\*spin' "$2"; then i=0; while [ $i -lt 200000 ]; do i=$((i + 1)); done; fi
+if grep -q '^\\*fail' "$2"; then exit 1; fi
+exit 0
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text(FAKE_NGSPICE)
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    return {"dir": tmp_path / "run"}
+
+
+def test_a_deck_that_runs_through_gives_its_cpu_time_and_log(fake_ngspice):
+    cpu, failure = blocks.modulator.try_ngspice(fake_ngspice, ["* deck", "*say x = 1", "*spin"], "d")
+    assert failure is None
+    assert cpu > 0
+    assert (fake_ngspice["dir"] / "d.log").read_text() == "x = 1\n"
+    assert "set num_threads=1" in (fake_ngspice["dir"] / ".spiceinit").read_text()
+
+
+def test_a_deck_is_stopped_at_the_abandon_line_and_fails(fake_ngspice):
+    lines = ["* deck", "*say Note: Transient op started", "*say after", "*spin"]
+    cpu, failure = blocks.modulator.try_ngspice(fake_ngspice, lines, "d", abandon="Transient op started")
+    assert failure is not None and "stopped this run" in failure
+    assert "stopped this run at 'Note: Transient op started'" in (fake_ngspice["dir"] / "d.log").read_text()
+    # the same deck without the abandon line runs through
+    cpu, failure = blocks.modulator.try_ngspice(fake_ngspice, lines, "d")
+    assert failure is None
+
+
+@pytest.mark.parametrize("lines", [["* deck", "*fail"], ["* deck", "*say Error: no such vector"]])
+def test_a_deck_that_exits_badly_or_prints_an_error_fails(fake_ngspice, lines):
+    assert blocks.modulator.try_ngspice(fake_ngspice, lines, "d")[1] is not None
+
+
+def test_decks_side_by_side_each_count_their_own_cpu_time(fake_ngspice):
+    from concurrent.futures import ThreadPoolExecutor
+    short, long = ["* short", "*say a"], ["* long", "*spin", "*spin"]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        quick = pool.submit(blocks.modulator.try_ngspice, fake_ngspice, short, "short")
+        slow = pool.submit(blocks.modulator.try_ngspice, fake_ngspice, long, "long")
+        (cpu_short, _), (cpu_long, _) = quick.result(), slow.result()
+    assert cpu_short < cpu_long / 5
+
+
+def noise_log(path, x1, cm):
+    path.write_text(f"noise_op_x1 = {x1}\nnoise_op_x1_cm = {cm}\n")
+
+
+def test_the_first_noise_start_is_abandoned_at_the_transient_op_and_the_last_is_not(tmp_path, monkeypatch):
+    calls = []
+
+    def run(env, lines, name, abandon=None):
+        calls.append(abandon)
+        if len(calls) == 1:
+            return 5.0, "stopped"
+        noise_log(env["dir"] / "noise.log", 0.001, env["vcm"])
+        return 7.0, None
+
+    monkeypatch.setattr(blocks.modulator, "try_ngspice", run)
+    monkeypatch.setattr(blocks, "noise_deck", lambda env, rshunt: [f"* {rshunt}"])
+    cpu, start = blocks.noise_run({"dir": tmp_path, "vcm": 0.6})
+    assert (cpu, start) == (12.0, 2)
+    assert calls == [blocks.TRANSIENT_OPERATING_POINT, None]
+
+
+def test_a_noise_start_off_its_operating_point_is_followed_and_all_failing_fail(tmp_path, monkeypatch):
+    def off(env, lines, name, abandon=None):
+        noise_log(env["dir"] / "noise.log", 0.001, env["vcm"] + 0.13)
+        return 1.0, None
+
+    monkeypatch.setattr(blocks.modulator, "try_ngspice", off)
+    monkeypatch.setattr(blocks, "noise_deck", lambda env, rshunt: [f"* {rshunt}"])
+    with pytest.raises(ParameterError, match="operating point off"):
+        blocks.noise_run({"dir": tmp_path, "vcm": 0.6})

@@ -25,9 +25,10 @@ review of the plan is in `doc/design_review.rst`.
 int1 is simulated from its extracted layout (capacitance only) in every deck that uses it, and
 the other blocks from their schematics. The sndr, dynamic_range and harmonic rows come from the
 real-number model with parameters from block simulations at the same corner, with a noise estimate
-from .noise. The figures below come from the clean-clone `.ci/run` of 5fe9429 (empty HOME, 8
-cores), which ended after 85 minutes. Every specification row is met but model_agreement, which is
-pending; its faults check failed on two faults that are now listed in `signoff/pending` (below).
+from .noise. The figures below come from the clean-clone `.ci/run` of c6f0ce0 (empty HOME, 8
+cores), which ended after 80 minutes; the runs of 5fe9429 and a1631e2 gave the same figures. Every
+specification row is met but model_agreement, which is pending; the faults check fails on two
+faults that are listed in `signoff/pending` (below).
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -95,38 +96,36 @@ one core, outputs under `build/dwa_flow`), which `make build` also runs:
     make dwa_flow
 
 CI runs `.ci/run`, which installs the packages it needs, builds everything with `make -j 4 build`,
-runs `make test` and then `signoff run` on each configuration in `signoff/`, side by side. Whatever
-is not met yet is listed in `signoff/pending`, which CI prints with the run's wall time
-(`ci_wall_s`) and CPU sum (`cpu_sum_s`).
+runs `make test` and then `signoff run` on each configuration in `signoff/`, side by side, with at
+least twelve workers each. Whatever is not met yet is listed in `signoff/pending`, which CI prints
+with the run's wall time (`ci_wall_s`) and CPU sum (`cpu_sum_s`).
 
 ## Run time
 
-The clean-clone `.ci/run` of 5fe9429 (empty HOME, 8 cores), started at 13:01:41, built and tested
-in about 2 minutes; `signoff/int1.toml` ran beside the modulator's configuration and ended at
-13:05:42. The 63 model bench runs (the harmonic row's 20 draws at each of tt, ss_cold and ff_hot,
-and the three corners) ended between 13:07:14 and 13:37:55, 14,446 CPU s in all. The twelve
-whole-modulator runs followed in two waves until 14:13:26, and the faults took 803 s. The run
-ended after 5112 s (`ci_wall_s`) with a CPU sum of 31,988 s (`cpu_sum_s`), against the 12,600 s
-that would let two cores finish; that figure is not met. The clean-clone run of a1631e2, which
-lists the two faults in `signoff/pending`, gave the same figures to the last digit and ended with
-status 0 (SIGNOFF OPEN) after 6385 s, 106 minutes, with a CPU sum of 39,226 s: its model runs took
-290 CPU s on average and its whole-modulator runs 1176 to 1498 s.
+The clean-clone `.ci/run` of c6f0ce0 (empty HOME, 8 cores), started at 19:12:12, built and tested
+in about 2.5 minutes, and `signoff/int1.toml` ran beside the modulator's configuration for 7.5
+minutes. Each configuration runs with twelve workers on the eight cores. The 63 model bench runs
+(the harmonic row's 20 draws at each of tt, ss_cold and ff_hot, and the three corners) ended within
+42 minutes, 18,043 CPU s in all; each runs its four block simulations side by side. The twelve
+whole-modulator runs then ran all at once, each for 27 to 30 minutes, and the faults took 229 s. The run ended with status 0 (SIGNOFF OPEN) after 4783 s, 80 minutes
+(`ci_wall_s`), with a CPU sum of 35,268 s (`cpu_sum_s`), against the 12,600 s that would let two
+cores finish; that figure is not met. The runs of 5fe9429 (85 minutes, 31,988 CPU s) and a1631e2
+(106 minutes, 39,226 CPU s), with eight workers and the bench's simulations one after another,
+gave the same figures in the table above.
 
-CPU time by bench, corner and sample in that run (`cpu_s` as each run printed it, up to eight runs
-at a time):
+CPU time by bench, corner and sample in the run of c6f0ce0 (`cpu_s` as each run printed it):
 
 | bench | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| model (block simulations) | 181 s; samples 198 to 516 s | 202 s; samples 191 to 250 s | 203 s; samples 197 to 466 s |
-| modulator_dc, -0.5 / 0 / 0.3 / 0.5 | 1115 / 1083 / 1018 / 1022 s | 1091 / 1042 / 1090 / 1078 s | 1204 / 1172 / 1217 / 1214 s |
-| startup | 309 s | 267 s | 277 s |
-| power | 131 s | | |
+| model (block simulations) | 252 s; samples 256 to 308 s | 277 s; samples 240 to 302 s | 280 s; samples 281 to 326 s |
+| modulator_dc, -0.5 / 0 / 0.3 / 0.5 | 1084 / 1114 / 1112 / 1116 s | 1079 / 1100 / 1118 / 1109 s | 1127 / 1079 / 1096 / 1105 s |
+| startup | 248 s | 233 s | 244 s |
+| power | 129 s | | |
 
-The slowest modulator_dc run took 1217 CPU s. The 516, 466 and 433 s model runs are draws whose
-first noise start failed (`doc/notes/model_noise_operating_point.md`). `signoff run` starts the
-runs in the order of the rows, the specification's first, so the model runs come before the
-whole-modulator runs, which then need two waves on eight workers. An earlier clean-clone run of the
-same circuits and benches on the same kind of machine took about twice the CPU time a run and
-passed 120 minutes, so the margin depends on the machine's speed on the day
-(`doc/notes/ci_run_time.md`). The whole-modulator decks run damped trapezoidal steps, about half the iterations of the gear deck
+The slowest modulator_dc run took 1127 CPU s. `signoff run` starts the runs in the order of the
+rows, the specification's first, so the model runs come before the whole-modulator runs. The
+margin to 120 minutes is 40 minutes at the speed of that day; an earlier clean-clone run of the
+same circuits and benches on the same kind of machine took about twice the CPU time a run, and at
+that speed CI would not finish within 120 minutes (`doc/notes/ci_run_time.md`). The
+whole-modulator decks run damped trapezoidal steps, about half the iterations of the gear deck
 (`doc/notes/modulator_cpu_time.md`).

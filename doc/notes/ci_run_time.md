@@ -134,3 +134,64 @@ Tried on 2026-12-25 and not used:
 
 A noise deck whose failing first start stopped early would save the 60 to 290 s of each such
 draw; it is not made.
+
+## Over 120 minutes where it landed
+
+The clean-clone run of a1631e2 took 106 minutes here, and the CI run of the same revision where it
+landed did not finish within its 7200 s. Its run folders here show where the 106 minutes went:
+- The 63 model bench runs held all eight workers for about 40 minutes. Four draws whose first
+  noise start failed spent about 100 to 410 CPU s on it (`model_noise_operating_point.md`), and one
+  of them, ff_hot draw 16, was the last model run to end.
+- The twelve whole-modulator runs went as a wave of eight and then a wave of four. The second wave
+  (from 59 to 86 minutes of the spec check) shared the machine with the start-up, power and other
+  short runs, which had ended by 69 minutes, so about four cores stood idle for some 17 minutes.
+- The faults took 1061 s. A fault's runs go one at a time, and `ota1_mirror_half_sndr` ran the
+  model bench at three corners in sequence, about 6 minutes each, with the bench's four block
+  simulations one after another.
+
+## Decks side by side and twelve workers
+
+- The model bench runs its walk, held-level run, trip point search and noise deck side by side,
+  each as a one-thread ngspice run in the run's folder; each deck's CPU time is that of its own
+  process. The figures do not change: tt, tt draw 20 and ff_hot draw 1, run on the headers and
+  netlists of a1631e2's CI run, printed the same lines to the last digit but the CPU times.
+- A first noise start is stopped where ngspice falls back to its transient operating point.
+- `.ci/run` gives each configuration at least twelve workers, so the twelve whole-modulator runs
+  start together and share the eight cores instead of going in two waves. The time-outs of
+  `modulator_dc` (100 minutes) and `model` (60 minutes) allow for the longer wall time of a run.
+
+Side by side, a model run at tt took 102 s of wall time for 208 CPU s of decks, which one after
+another take about their CPU time (`signoff sim signoff/tailorsigma.toml model --corner tt
+--samples 0 -j 1`, alone on the machine). What the machine does in an hour grows with the
+simulations that run at once only up to its eight cores: eight copies of the walk deck at once took
+100 to 117 CPU s each, four took 80 to 83 s and one alone 77 s, so eight at a time do about 1.5
+times the work of four. The cut therefore comes from cores that stood idle, not from each run,
+which takes about the CPU time it took before (below).
+
+## Result
+
+The clean-clone `.ci/run` of c6f0ce0 (empty HOME, 8 cores, from 19:12:12) ended with status 0
+(SIGNOFF OPEN, the same open items as a1631e2) after 4783 s, 80 minutes, with a CPU sum of
+35,268 s:
+- The build and tests took about 2.5 minutes; `signoff/int1.toml` ran beside the modulator's
+  configuration for 7.5 minutes.
+- The 63 model runs took 240 to 326 CPU s (286 on average, 18,043 s in all) and ended within
+  2514 s of the first one's start; up to twelve ran at a time, each for 284 to 519 s of wall time.
+  In a1631e2's run, with eight at a time and each run's decks one after another, they took 290 CPU s
+  on average.
+  The four draws that needed the second noise start are the same as in a1631e2's run.
+- The twelve whole-modulator runs started between 2256 and 2514 s, all at once, and ended between
+  3984 and 4232 s: 1079 to 1127 CPU s each, 1635 to 1823 s of wall time. The power, start-up and
+  other short runs waited for a worker until whole-modulator runs began to end, and the last
+  start-up run ended at 4401 s; the spec check took 4403 s.
+- The faults took 229 s. The three model runs of `ota1_mirror_half_sndr` took 193 to 214 CPU s
+  and 88 to 133 s of wall time each.
+
+Every row's figures in the run's `spec/values.csv` equal those in the README's table, which come
+from the runs of 5fe9429 and a1631e2, to the digits the table gives, among them the worst harmonic
+over the 60 draws (-88.32 dBc); so do the faults' figures.
+The margin to 120 minutes is 40 minutes at this day's speed, on which a model run took about the
+CPU time of a1631e2's run (286 against 290 s on average). A day on which every run took 1.5 times
+as long would still end within 120 minutes; a day like that of d4b5697, with about twice the CPU
+time a run, would not. The CPU sum, 35,268 s, stays far over the 12,600 s that two cores would
+allow.

@@ -34,3 +34,23 @@ inside the window for seeds 7 (0.606 V) and 13 (0.616 V), and failed for 6, 11, 
 each of the 20 draws has a start that works. The nominal decks at tt, ss_cold and ff_hot converge
 at the first start. These were runs of the deck alone, whose logs are not kept; the sign-off
 run's model bench is the record.
+
+## Failed first starts that ran for minutes
+
+In the clean-clone CI run of a1631e2 four draws took their estimate from the second start: draw
+20 at tt and draws 1, 12 and 16 at ff_hot. Their first start cost about 100 to 410 CPU s, because a
+failed operating point went on to ngspice's transient operating point, which ran for about
+75 s and failed, and the deck then tried the same again for each of its other analyses. Rerun with
+the deck as committed and the header and netlist of that run, ff_hot draw 1's first start took
+288 CPU s: gmin and source stepping had failed after 12 s, and each of the three transient
+operating points took 75 to 100 s. No start that gave an estimate in that run used the transient
+operating point.
+
+The bench now stops every start but the last at ngspice's line "Transient op started" and goes
+on to the next start; the last start keeps the whole fallback. On the same headers and netlists,
+tt draw 20 and ff_hot draw 1 spent 38 and 27 CPU s on noise in place of 415 and 271, with the
+same second start and the same figures to the last digit (`/tmp/exp3/m_tt_sample_20`,
+`/tmp/exp3/m_ff_hot_sample_1`; runs of benches/model.py outside signoff).
+
+In the clean-clone CI run of c6f0ce0 the same four draws took their estimate from the second start
+and spent 11 to 27 CPU s on noise; no run spent more than 30 CPU s on it.
