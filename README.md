@@ -107,11 +107,15 @@ in about 2.5 minutes, and `signoff/int1.toml` ran beside the modulator's configu
 minutes. Each configuration runs with twelve workers on the eight cores. The 63 model bench runs
 (the harmonic row's 20 draws at each of tt, ss_cold and ff_hot, and the three corners) ended within
 42 minutes, 18,043 CPU s in all; each runs its four block simulations side by side. The twelve
-whole-modulator runs then ran all at once, each for 27 to 30 minutes, and the faults took 229 s. The run ended with status 0 (SIGNOFF OPEN) after 4783 s, 80 minutes
-(`ci_wall_s`), with a CPU sum of 35,268 s (`cpu_sum_s`), against the 12,600 s that would let two
-cores finish; that figure is not met. The runs of 5fe9429 (85 minutes, 31,988 CPU s) and a1631e2
-(106 minutes, 39,226 CPU s), with eight workers and the bench's simulations one after another,
-gave the same figures in the table above.
+whole-modulator runs then ran all at once, each for 27 to 30 minutes, and the faults took 229 s.
+The run ended with status 0 (SIGNOFF OPEN) after 4783 s, 80 minutes (`ci_wall_s`), with a CPU sum
+of 35,268 s (`cpu_sum_s`), against the 12,600 s that would let two cores finish; that figure is
+not met. The clean-clone run of a2bf526, which differs in tests, docs and pending reasons, started
+at 20:38:51 and gave the same figures after 5429 s, 90 minutes, with a CPU sum of 41,117 s: the
+same decks took more CPU time that hour, model runs 341 CPU s on average and whole-modulator runs
+1259 to 1330 CPU s. The runs of 5fe9429 (85 minutes, 31,988 CPU s) and a1631e2 (106 minutes,
+39,226 CPU s), with eight workers and the bench's simulations one after another, gave the same
+figures in the table above.
 
 CPU time by bench, corner and sample in the run of c6f0ce0 (`cpu_s` as each run printed it):
 
@@ -122,9 +126,10 @@ CPU time by bench, corner and sample in the run of c6f0ce0 (`cpu_s` as each run 
 | startup | 248 s | 233 s | 244 s |
 | power | 129 s | | |
 
-The slowest modulator_dc run took 1127 CPU s. `signoff run` starts the runs in the order of the
-rows, the specification's first, so the model runs come before the whole-modulator runs. The
-margin to 120 minutes is 40 minutes at the speed of that day; an earlier clean-clone run of the
+The slowest modulator_dc run took 1127 CPU s in that run and 1330 s in the run of a2bf526.
+`signoff run` starts the runs in the order of the rows, the specification's first, so the model
+runs come before the whole-modulator runs. The margin to 120 minutes was 40 and 30 minutes in the
+two runs; an earlier clean-clone run of the
 same circuits and benches on the same kind of machine took about twice the CPU time a run, and at
 that speed CI would not finish within 120 minutes (`doc/notes/ci_run_time.md`). The
 whole-modulator decks run damped trapezoidal steps, about half the iterations of the gear deck

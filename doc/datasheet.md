@@ -4,8 +4,8 @@ Tailorsigma converts a differential audio input into a 9-level code at 3.072 MHz
 second-order CIFF modulator with delaying integrators, NTF = (1 - z^-1)^2, and DWA on the eight
 unit capacitors of the feedback DAC. This sheet describes the transistor-level design with int1
 drawn and the DWA logic placed and routed. Every figure names the bench that made it and comes from
-`.ci/run` on a clean clone of 5fe9429; the clean-clone runs of a1631e2 and c6f0ce0 gave the same
-figures (see the README for the runs). int1 is simulated from its
+`.ci/run` on a clean clone of 5fe9429; the clean-clone runs of a1631e2, c6f0ce0 and a2bf526 gave
+the same figures (see the README for the runs). int1 is simulated from its
 extracted layout (capacitance only) in every deck that uses it, and the other blocks from their
 schematics. The model's figures come from the real-number model with parameters from block
 simulations at the same corner, and its noise is an estimate from .noise.
@@ -128,9 +128,10 @@ at the slow corner and 0.235 ns of hold slack at the fast one (`doc/dwa.md`). Th
 
 - The harmonic row holds with 0.3 dB of margin over its 60 draws.
 - The model is not yet compared with the transistors in `modulator_dc`.
-- CI took 80 of its 120 minutes on c6f0ce0, with the model bench's simulations side by side and
-  twelve workers; an earlier run of the same benches on the same kind of machine took about twice
-  the CPU time a run, at which speed CI would not finish (`doc/notes/ci_run_time.md`).
+- CI took 80 of its 120 minutes on c6f0ce0 and 90 on a2bf526 an hour later, with the model
+  bench's simulations side by side and twelve workers; an earlier run of the same benches on the
+  same kind of machine took about twice the CPU time a run, at which speed CI would not finish
+  (`doc/notes/ci_run_time.md`).
 - Two planted faults are no longer caught: the DAC references on p2 (dac_gain 0.099% at ff_hot)
   and OTA1's halved mirrors on the sndr row (78.51 dB at ff_hot); `signoff/pending` says why.
 - The crossing runs were not repeated on the present circuits.

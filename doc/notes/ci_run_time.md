@@ -191,7 +191,14 @@ Every row's figures in the run's `spec/values.csv` equal those in the README's t
 from the runs of 5fe9429 and a1631e2, to the digits the table gives, among them the worst harmonic
 over the 60 draws (-88.32 dBc); so do the faults' figures.
 The margin to 120 minutes is 40 minutes at this day's speed, on which a model run took about the
-CPU time of a1631e2's run (286 against 290 s on average). A day on which every run took 1.5 times
-as long would still end within 120 minutes; a day like that of d4b5697, with about twice the CPU
-time a run, would not. The CPU sum, 35,268 s, stays far over the 12,600 s that two cores would
-allow.
+CPU time of a1631e2's run (286 against 290 s on average).
+
+The clean-clone run of a2bf526, which adds tests and brings the docs and pending reasons to the
+run above, started at 20:38:51, an hour after it, and ended with status 0 and the same figures
+after 5429 s, 90 minutes, with a CPU sum of 41,117 s. The same decks took longer that hour: model
+runs 229 to 414 CPU s, 341 on average, for 347 to 641 s of wall time each, ending within 2987 s;
+whole-modulator runs 1259 to 1330 CPU s for 1911 to 2090 s of wall time each; the spec check 5065 s
+and the faults 241 s. At about 1.2 times the CPU time a run the margin was 30 minutes, so a day
+on which every run took up to about 1.5 times the CPU time of the first run would still end within
+120 minutes, and a day like that of d4b5697, with about twice, would not. The CPU sums, 35,268 and
+41,117 s, stay far over the 12,600 s that two cores would allow.
